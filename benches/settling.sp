@@ -7,7 +7,7 @@ bpd PD 0 i={idc}*(1+{depth}*sin(2*pi*{fmod}*time))
 
 .control
 save v(outi)
-tran 0.1u 25.01m
+tran 1u 25.01m
 * one reading a cycle, 0.5 us before PHI1I rises
 let ncycles = 250
 let reading = vector(ncycles + 1)
@@ -21,23 +21,6 @@ while n <= ncycles
   let reading[n] = vn
   let n = n + 1
 end
-let final = reading[ncycles]
-let step = final - reading[0]
-let band = 0.05*abs(step)
-* last cycle outside the band, counted from the switch-on
-let last = 0
-let n = 0
-while n <= ncycles
-  if abs(reading[n] - final) > band
-    let last = n
-  end
-  let n = n + 1
-end
-let cycles = last + 1
-let stepmv = step*1000
-let tail = abs(reading[ncycles] - reading[ncycles - 10])*1000
-echo "cycles_5pct = $&cycles"
-echo "step_mv = $&stepmv"
-echo "settle_10cycle_mv = $&tail"
+wrdata settling.txt reading
 .endc
 .end

@@ -1,0 +1,33 @@
+# PewPhasePixel build and checks
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
+
+.PHONY: all rtl pytest signoff test typical clean
+
+all: rtl
+
+# synthesis and elaboration of the trim logic, from source
+rtl: build/rtl/trim_sar.json
+
+build/rtl/trim_sar.json: rtl/trim_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/trim_sar.vvp rtl/trim_sar.sv
+	yosys -q -p "read_slang rtl/trim_sar.sv; synth -top trim_sar; write_json $@"
+
+pytest:
+	python3 -m pytest -q tests
+
+# the whole sign-off, each configuration, then the open items
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+# the channel at typical: I, Q and magnitude
+typical:
+	$(SIGNOFF) sim signoff/pewphasepixel.toml magnitude --corner tt
+
+clean:
+	rm -rf build

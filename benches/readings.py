@@ -1,0 +1,100 @@
+"""Settled readings of the channel benches, as figures."""
+import math
+import os
+import sys
+
+
+def load_table(path):
+    """Rows of numbers from an ngspice wrdata file, or an error naming what is wrong."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()!r}")
+    if not rows:
+        raise ValueError(f"{path}: no readings")
+    return rows
+
+
+def magnitude(i_0, q_0, i_180, q_180):
+    """I, Q and magnitude from the settled outputs with the modulation at 0 and 180 degrees."""
+    i_value = (i_0 - i_180) / 2
+    q_value = (q_0 - q_180) / 2
+    return i_value, q_value, math.hypot(i_value, q_value)
+
+
+def ratio_db(low, high):
+    if low <= 0 or high <= 0:
+        raise ValueError("a magnitude must be positive for a ratio")
+    return 20 * math.log10(low / high)
+
+
+def cycles_to_band(readings, fraction=0.05):
+    """Cycles from the first reading until the output stays within fraction of its step to the last reading."""
+    if len(readings) < 3:
+        raise ValueError("settling needs at least three readings")
+    final = readings[-1]
+    step = final - readings[0]
+    if step == 0:
+        raise ValueError("the output did not move, so it has no settling time")
+    band = fraction * abs(step)
+    last_outside = 0
+    for cycle, value in enumerate(readings):
+        if abs(value - final) > band:
+            last_outside = cycle
+    return last_outside + 1
+
+
+def worst_drift(pairs):
+    """Largest change between each reading and the one taken ten cycles before it."""
+    if not pairs:
+        raise ValueError("no readings to compare")
+    return max(abs(now - before) for now, before in pairs)
+
+
+def magnitude_figures(rows):
+    # one row a DC level: 20 nA then 500 nA; columns are index, then value pairs from wrdata
+    figures = {}
+    levels = []
+    for row, name in zip(rows, ("20n", "500n")):
+        values = row[1::2]
+        if len(values) != 8:
+            raise ValueError(f"a magnitude row needs 8 readings, found {len(values)}")
+        i_0, q_0, i_180, q_180, i_0b, q_0b, i_180b, q_180b = values
+        i_value, q_value, mag = magnitude(i_0, q_0, i_180, q_180)
+        figures[f"i_{name}_mv"] = 1000 * i_value
+        figures[f"q_{name}_mv"] = 1000 * q_value
+        figures[f"mag_{name}_mv"] = 1000 * mag
+        drift = worst_drift([(i_0, i_0b), (q_0, q_0b), (i_180, i_180b), (q_180, q_180b)])
+        figures[f"settle_10cycle_{name}_mv"] = 1000 * drift
+        levels.append(mag)
+    if len(levels) != 2:
+        raise ValueError(f"magnitude needs two DC levels, found {len(levels)}")
+    figures["ratio_db"] = ratio_db(*levels)
+    return figures
+
+
+def settling_figures(rows):
+    readings = [row[1] for row in rows]
+    figures = {"cycles_5pct": cycles_to_band(readings)}
+    figures["step_mv"] = 1000 * (readings[-1] - readings[0])
+    figures["settle_10cycle_mv"] = 1000 * abs(readings[-1] - readings[-11])
+    return figures
+
+
+def main(argv):
+    kind = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    rows = load_table(os.path.join(folder, f"{kind}.txt"))
+    figures = {"magnitude": magnitude_figures, "settling": settling_figures}[kind](rows)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while designing the channel, with its cause and the fix.
+
+## OTA gain fell to 68.6 dB with one bias unit a branch
+The n sink's Vds from VCN sat near saturation, so its output conductance set the gain. Two cascode units
+a branch lower the cascodes' Vgs and give the sinks and the top mirror more Vds, for about 70.5 dB.
+
+## Longer OTA sinks put the top mirror in triode
+At the same VBN an L=4 sink carries more than its W/L predicts against the L=2 unit, so the top mirror
+lost 60 to 76 mV of margin and the gain fell to 58 dB at ss. The sinks keep the unit length (5/2).
+
+## High-pass corner of 839 Hz at ss with the first replica
+The pseudo-resistor replica mirrored pA currents through unlike p and n devices, whose ratios disagreed
+several times over. Both currents now come from identical device copies; the corner is 14 to 24 Hz.
+
+## DAC step 2.4 times too large
+The buffer's pair runs in moderate inversion, so its gm is lower than the weak-inversion estimate. The
+DAC reference diode went from 4 to 10 units, so one cell carries 1/160 of a bias unit (0.945 mV at ss).
+
+## Buffer offset sigma 2.7 mV
+The W=2 L=4 mirror dominated. A W=3 L=12 mirror gives 2.14 mV over 20 samples at ss, still above the
+2 mV budget, and moves the buffer's phase margin at ff from 75 to 67 degrees.
+
+## Transient benches ten times slower than needed
+ngspice caps its internal step at the tran step, so `tran 0.1u` forced 0.1 us steps over 41 ms. A 1 us
+step gives the same outputs to 10 uV on a 2 ms probe of the channel and runs about 3.5 times faster.
+
+## Settling bench reads the wrong readings
+The settling bench printed 56293 cycles: the readings that it writes with wrdata are not read back as one
+value a cycle. Open; the bench's reading of its own output is to be mended before the row counts.
