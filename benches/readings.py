@@ -87,10 +87,30 @@ def settling_figures(rows):
     return figures
 
 
+MAGNITUDE_NAMES = ("ri0", "rq0", "ri1", "rq1", "ri0b", "rq0b", "ri1b", "rq1b")
+
+
+def magnitude_rows_from_log(path):
+    """The eight .meas readings of each DC level, in the order that the run printed them."""
+    found = {name: [] for name in MAGNITUDE_NAMES}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 3 and words[0] in found and words[1] == "=":
+                found[words[0]].append(float(words[2]))
+    counts = {len(values) for values in found.values()}
+    if counts != {2}:
+        raise ValueError(f"{path}: expected each reading twice, found {sorted(counts)}")
+    return [[x for name in MAGNITUDE_NAMES for x in (0.0, found[name][level])] for level in (0, 1)]
+
+
 def main(argv):
     kind = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    rows = load_table(os.path.join(folder, f"{kind}.txt"))
+    if kind == "magnitude":
+        rows = magnitude_rows_from_log(os.path.join(folder, "run.log"))
+    else:
+        rows = load_table(os.path.join(folder, f"{kind}.txt"))
     figures = {"magnitude": magnitude_figures, "settling": settling_figures}[kind](rows)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

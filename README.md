@@ -21,7 +21,8 @@ Figures come from the schematic (hand-written SPICE leaves, kit models), one `si
 | amplifier_phase_margin | at least 50 deg | 113.9 | 115.8 | 111.9 | `signoff sim ... amp_loop --corner C` |
 | buffer_phase_margin | at least 50 deg | 73.6 | 79.2 | 66.7 | `signoff sim ... buffer_loop --corner C` |
 | supply_current | at most 30 uA | 16.35 | | | `signoff sim ... supply --corner tt` |
-| magnitude_typical, magnitude | at least 30 mV | not run to the end yet | | | |
+| magnitude_typical, magnitude | at least 30 mV | 55.2 (read from its run log by benches/readings.py after the run) | not run | not run | `signoff sim ... magnitude --corner tt` (7 min) |
+| dc_independence | within 3 dB | -1.11 | not run | not run | same run |
 | settling | 60 to 130 cycles | bench reading broken (56293 printed) | | | `signoff sim ... settling --corner tt` |
 
 The amplifier's DC output sits 0.40, -0.04 and 0.18 mV from VREF at tt, ss and ff, and its high-pass
