@@ -29,3 +29,9 @@ step gives the same outputs to 10 uV on a 2 ms probe of the channel and runs abo
 ## Settling bench reads the wrong readings
 The settling bench printed 56293 cycles: the readings that it writes with wrdata are not read back as one
 value a cycle. Open; the bench's reading of its own output is to be mended before the row counts.
+
+## Magnitude bench wrote one DC level
+wrdata of two-element vectors made in a tran plot wrote a single row, so the reader found one DC level
+and the run gave no figure. The reader now takes the sixteen .meas readings from the run log.
+The 10-cycle change before each reading was 0.13 mV at 20 nA and 0.37 mV at 500 nA (tt), above the
+0.1 mV target, so the 204-cycle readings are not yet fully settled.
