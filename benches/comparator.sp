@@ -35,6 +35,10 @@ rclk clksource CLK 100
 * output load
 cout OUT 0 5f
 
+* The hold capacitors float during the strobe; looser tolerances let charge drift
+* by a millivolt and scramble decisions near the trip point.
+.option reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-16
+
 .control
 save v(OUT) v(CP) v(CN) v(xcomp.tail) i(vsupplycomp)
 
@@ -42,10 +46,10 @@ save v(OUT) v(CP) v(CN) v(xcomp.tail) i(vsupplycomp)
 * Search state lives in shell variables because every tran opens a new plot.
 foreach order 0 1
   alterparam swap = $order
-  set low = -0.03
-  set high = 0.03
+  set low = -0.016
+  set high = 0.016
   let step = 0
-  while step < 13
+  while step < 10
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     alterparam level = $middle
