@@ -97,14 +97,14 @@ def test_short_magnitude_row_fails():
 
 
 def test_magnitude_from_a_run_log():
-    rows = readings.magnitude_rows_from_log(os.path.join(CASES, "magnitude_run.log"))
+    rows = readings.magnitude_rows_from_log(os.path.join(CASES, "magnitude_run.txt"))
     figures = readings.magnitude_figures(rows)
     assert figures["mag_20n_mv"] == pytest.approx(50.0, rel=1e-6)
     assert figures["mag_500n_mv"] == pytest.approx(40.0, rel=1e-6)
 
 
 def test_run_log_with_one_level_fails(tmp_path):
-    lines = open(os.path.join(CASES, "magnitude_run.log")).read().splitlines()[:8]
+    lines = open(os.path.join(CASES, "magnitude_run.txt")).read().splitlines()[:8]
     path = tmp_path / "run.log"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
