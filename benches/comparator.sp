@@ -22,7 +22,8 @@ vrefsource refsource 0 {vref}
 rref refsource VREF 1k
 
 * controls
-* SAMPLE is high through the operating point, then closes again 100 ns before the second strobe.
+* SAMPLE is high through the operating point and again from 1.1 to 1.4 us, so the mux
+* opens 100 ns before each strobe.
 vselq selqsource 0 0
 rselq selqsource SELQ 100
 vswap swapsource 0 {swap * vdd}
@@ -35,8 +36,8 @@ rclk clksource CLK 100
 * output load
 cout OUT 0 5f
 
-* The hold capacitors float during the strobe; looser tolerances let charge drift
-* by a millivolt and scramble decisions near the trip point.
+* Tight tolerances are needed because the hold capacitors float during the strobe.
+* The defaults let their charge drift by a millivolt and scramble decisions near the trip point.
 .option reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-16
 
 .control

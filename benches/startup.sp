@@ -5,7 +5,9 @@ xdut VDD 0 VBN VBP VCN VCP bias
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply VDD 10
 
-* bias line loads, pfet gates to the supply
+* bias line loads
+* The pfet gate loads go to VDD as in the channel. Tied to ground they hold VBP low
+* during the ramp and start the core without the start-up circuit.
 cloadvbn VBN 0 0.5p
 cloadvbp VBP VDD 0.5p
 cloadvcn VCN 0 0.5p

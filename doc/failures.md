@@ -35,3 +35,19 @@ wrdata of two-element vectors made in a tran plot wrote a single row, so the rea
 and the run gave no figure. The reader now takes the sixteen .meas readings from the run log.
 The 10-cycle change before each reading was 0.13 mV at 20 nA and 0.37 mV at 500 nA (tt), above the
 0.1 mV target, so the 204-cycle readings are not yet fully settled.
+
+## Bias started without its start-up in the bench
+The bench's load on VBP went to ground and held VBP low through the supply ramp. Gate loads on VBP and
+VCP now go to VDD, as they do in the channel.
+
+## Comparator offset of 2.5 mV with no mismatch
+The latch outputs drove NOR gates, whose input capacitance depends on the held state. Inverters now sit
+between the latch and a NAND SR latch, which brings the nominal offset to zero.
+
+## Comparator decisions not monotonic near the trip point
+With ngspice's default tolerances the charge on the floating hold caps drifted by about 1 mV. The
+comparator bench sets reltol=1e-4, vntol=1e-7, abstol=1e-13 and chgtol=1e-16.
+
+## Comparator offset sigma 8.2 mV over 40 samples at tt
+The fully-on tail puts the input pair deep in strong inversion, so the small latch devices' mismatch
+dominates at the input. Open: a limited tail current, latch devices near 4/1 and 2/1, and a wider search.
