@@ -23,6 +23,8 @@ Figures come from the schematic (hand-written SPICE leaves, kit models), one `si
 | supply_current | at most 30 uA | 16.35 | | | `signoff sim ... supply --corner tt` |
 | magnitude_typical, magnitude | at least 30 mV | 55.2 (read from its run log by benches/readings.py after the run) | not run | not run | `signoff sim ... magnitude --corner tt` (7 min) |
 | dc_independence | within 3 dB | -1.11 | not run | not run | same run |
+| bias_startup | at most 50 us | 1.12 | 1.87 | 0 | `signoff sim ... startup --corner C` |
+| comparator_offset | at most 3 mV sigma, 40 samples | 8.17 (missed) | | | `signoff sim -j 1 ... comparator --corner tt --samples 40` |
 | settling | 60 to 130 cycles | bench reading broken (56293 printed) | | | `signoff sim ... settling --corner tt` |
 
 The amplifier's DC output sits 0.40, -0.04 and 0.18 mV from VREF at tt, ss and ff, and its high-pass
