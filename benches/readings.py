@@ -104,13 +104,28 @@ def magnitude_rows_from_log(path):
     return [[x for name in MAGNITUDE_NAMES for x in (0.0, found[name][level])] for level in (0, 1)]
 
 
+def settling_rows_from_log(path):
+    """One .meas reading a cycle, in the order that the run printed them."""
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 3 and words[0] == "vn" and words[1] == "=":
+                values.append(float(words[2]))
+    if len(values) < 11:
+        raise ValueError(f"{path}: expected one reading a cycle, found {len(values)}")
+    return [[cycle, value] for cycle, value in enumerate(values)]
+
+
 def main(argv):
     kind = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if kind == "magnitude":
         rows = magnitude_rows_from_log(os.path.join(folder, "run.log"))
+    elif kind == "settling":
+        rows = settling_rows_from_log(os.path.join(folder, "run.log"))
     else:
-        rows = load_table(os.path.join(folder, f"{kind}.txt"))
+        raise ValueError(f"no reader for {kind}")
     figures = {"magnitude": magnitude_figures, "settling": settling_figures}[kind](rows)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

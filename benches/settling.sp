@@ -21,6 +21,5 @@ while n <= ncycles
   let reading[n] = vn
   let n = n + 1
 end
-wrdata settling.txt reading
 .endc
 .end

@@ -109,3 +109,17 @@ def test_run_log_with_one_level_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         readings.magnitude_rows_from_log(str(path))
+
+
+def test_settling_from_a_run_log():
+    rows = readings.settling_rows_from_log(os.path.join(CASES, "settling_run.txt"))
+    figures = readings.settling_figures(rows)
+    assert figures["cycles_5pct"] == pytest.approx(math.ceil(math.log(0.05) / math.log(32 / 33)), abs=1)
+    assert figures["step_mv"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_settling_log_without_readings_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("vn = garbled\n")
+    with pytest.raises(ValueError):
+        readings.settling_rows_from_log(str(path))

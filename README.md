@@ -21,11 +21,11 @@ Figures come from the schematic (hand-written SPICE leaves, kit models), one `si
 | amplifier_phase_margin | at least 50 deg | 113.9 | 115.8 | 111.9 | `signoff sim ... amp_loop --corner C` |
 | buffer_phase_margin | at least 50 deg | 73.6 | 79.2 | 66.7 | `signoff sim ... buffer_loop --corner C` |
 | supply_current | at most 30 uA | 16.35 | | | `signoff sim ... supply --corner tt` |
-| magnitude_typical, magnitude | at least 30 mV | 55.2 (read from its run log by benches/readings.py after the run) | not run | not run | `signoff sim ... magnitude --corner tt` (7 min) |
-| dc_independence | within 3 dB | -1.11 | not run | not run | same run |
+| magnitude_typical, magnitude | at least 30 mV | 55.2 | run aborted (timestep too small at 23.8 ms) | 60.3 | `signoff run`, magnitude bench (about 6 min a corner) |
+| dc_independence | within 3 dB | -1.11 | run aborted | -1.30 | same run |
 | bias_startup | at most 50 us | 1.12 | 1.87 | 0 | `signoff sim ... startup --corner C` |
 | comparator_offset | at most 3 mV sigma, 40 samples | 8.17 (missed) | | | `signoff sim -j 1 ... comparator --corner tt --samples 40` |
-| settling | 60 to 130 cycles | bench reading broken (56293 printed) | | | `signoff sim ... settling --corner tt` |
+| settling | 60 to 130 cycles | 128 | 151 (missed) | 120 | `signoff run`, settling bench |
 
 The amplifier's DC output sits 0.40, -0.04 and 0.18 mV from VREF at tt, ss and ff, and its high-pass
 corner is 13.7, 20.7 and 23.7 Hz (amp_loop). A 2 ms probe of the whole channel at tt gave 53.9 mV of

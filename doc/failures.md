@@ -51,3 +51,11 @@ comparator bench sets reltol=1e-4, vntol=1e-7, abstol=1e-13 and chgtol=1e-16.
 ## Comparator offset sigma 8.2 mV over 40 samples at tt
 The fully-on tail puts the input pair deep in strong inversion, so the small latch devices' mismatch
 dominates at the input. Open: a limited tail current, latch devices near 4/1 and 2/1, and a wider search.
+
+## Settling bench wrote the whole waveform
+wrdata of the per-cycle reading vector wrote the tran plot's full length, so the reader counted 56293
+cycles. The reader now takes the 251 .meas readings from the run log: 128 cycles at tt, 151 at ss and
+120 at ff, so ss misses the 130-cycle bound.
+
+## Magnitude run at ss aborts
+ngspice stops with "timestep too small" at 23.8 ms, in the 180-degree half of the 20 nA run at ss. Open.
