@@ -3,9 +3,23 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all rtl pytest signoff test typical clean
+.PHONY: all rtl xschem pytest signoff test typical clean
 
-all: rtl
+all: rtl xschem
+
+# leaf netlists from xschem, each a .subckt with the schematic's port order
+XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+xschem: $(XSCHEM_NETLISTS)
+
+# undo_type memory: parallel runs otherwise collide in the undo folder under HOME
+build/xschem/%.spice: xschem/%.sch
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $<
+	test -s $@
 
 # synthesis and elaboration of the trim logic, from source
 rtl: build/rtl/trim_sar.json
@@ -15,11 +29,11 @@ build/rtl/trim_sar.json: rtl/trim_sar.sv
 	iverilog -g2012 -Wall -o build/rtl/trim_sar.vvp rtl/trim_sar.sv
 	yosys -q -p "read_slang rtl/trim_sar.sv; synth -top trim_sar; write_json $@"
 
-pytest:
+pytest: xschem
 	python3 -m pytest -q tests
 
 # the whole sign-off, each configuration, then the open items
-signoff: rtl
+signoff: rtl xschem
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -13,17 +13,17 @@ xbias VDD VSS vbn vbp vcn vcp bias
 xprb VDD VSS VREF vbn vg pseudo_res_bias
 
 * LO drivers: each phase and its complement, both from kit inverters
-xlo1ia PHI1I VSS VSS VDD VDD phi1ib sky130_fd_sc_hd__inv_1
-xlo1ib phi1ib VSS VSS VDD VDD phi1i sky130_fd_sc_hd__inv_1
-xlo2ia PHI2I VSS VSS VDD VDD phi2ib sky130_fd_sc_hd__inv_1
-xlo2ib phi2ib VSS VSS VDD VDD phi2i sky130_fd_sc_hd__inv_1
-xlo1qa PHI1Q VSS VSS VDD VDD phi1qb sky130_fd_sc_hd__inv_1
-xlo1qb phi1qb VSS VSS VDD VDD phi1q sky130_fd_sc_hd__inv_1
-xlo2qa PHI2Q VSS VSS VDD VDD phi2qb sky130_fd_sc_hd__inv_1
-xlo2qb phi2qb VSS VSS VDD VDD phi2q sky130_fd_sc_hd__inv_1
+xlo1ia PHI1I VSS VSS VDD VDD lo1i_n sky130_fd_sc_hd__inv_1
+xlo1ib lo1i_n VSS VSS VDD VDD lo1i sky130_fd_sc_hd__inv_1
+xlo2ia PHI2I VSS VSS VDD VDD lo2i_n sky130_fd_sc_hd__inv_1
+xlo2ib lo2i_n VSS VSS VDD VDD lo2i sky130_fd_sc_hd__inv_1
+xlo1qa PHI1Q VSS VSS VDD VDD lo1q_n sky130_fd_sc_hd__inv_1
+xlo1qb lo1q_n VSS VSS VDD VDD lo1q sky130_fd_sc_hd__inv_1
+xlo2qa PHI2Q VSS VSS VDD VDD lo2q_n sky130_fd_sc_hd__inv_1
+xlo2qb lo2q_n VSS VSS VDD VDD lo2q sky130_fd_sc_hd__inv_1
 
 * samplers and buffers
-xcore VDD VSS vamp phi1i phi1ib phi2i phi2ib phi1q phi1qb phi2q phi2qb OUTI OUTQ
+xcore VDD VSS vamp lo1i lo1i_n lo2i lo2i_n lo1q lo1q_n lo2q lo2q_n OUTI OUTQ
 + vbn vbp vcn vcp di4 di3 di2 di1 di0 dq4 dq3 dq2 dq1 dq0 demod_core
 
 * trim code drivers
@@ -49,16 +49,16 @@ xcdq0a CQ0 VSS VSS VDD VDD cq0b sky130_fd_sc_hd__inv_1
 xcdq0b cq0b VSS VSS VDD VDD dq0 sky130_fd_sc_hd__inv_1
 
 * trim path
-xtsa SELQ VSS VSS VDD VDD selqb sky130_fd_sc_hd__inv_1
-xtsb selqb VSS VSS VDD VDD selq sky130_fd_sc_hd__inv_1
-xtwa SWAP VSS VSS VDD VDD swapb sky130_fd_sc_hd__inv_1
-xtwb swapb VSS VSS VDD VDD swap sky130_fd_sc_hd__inv_1
-xtma SAMPLE VSS VSS VDD VDD sampleb sky130_fd_sc_hd__inv_1
-xtmb sampleb VSS VSS VDD VDD sample sky130_fd_sc_hd__inv_1
-xtka STROBE VSS VSS VDD VDD strobeb sky130_fd_sc_hd__inv_1
-xtkb strobeb VSS VSS VDD VDD strobe sky130_fd_sc_hd__inv_1
-xmux VDD VSS OUTI OUTQ VREF selq swap sample cmpp cmpn trim_mux
-xcmp VDD VSS cmpp cmpn strobe cmpout comparator
+xtsa SELQ VSS VSS VDD VDD mux_selq_n sky130_fd_sc_hd__inv_1
+xtsb mux_selq_n VSS VSS VDD VDD mux_selq sky130_fd_sc_hd__inv_1
+xtwa SWAP VSS VSS VDD VDD mux_swap_n sky130_fd_sc_hd__inv_1
+xtwb mux_swap_n VSS VSS VDD VDD mux_swap sky130_fd_sc_hd__inv_1
+xtma SAMPLE VSS VSS VDD VDD mux_sample_n sky130_fd_sc_hd__inv_1
+xtmb mux_sample_n VSS VSS VDD VDD mux_sample sky130_fd_sc_hd__inv_1
+xtka STROBE VSS VSS VDD VDD cmp_strobe_n sky130_fd_sc_hd__inv_1
+xtkb cmp_strobe_n VSS VSS VDD VDD cmp_strobe sky130_fd_sc_hd__inv_1
+xmux VDD VSS OUTI OUTQ VREF mux_selq mux_swap mux_sample cmpp cmpn trim_mux
+xcmp VDD VSS cmpp cmpn cmp_strobe cmpout comparator
 xtoa cmpout VSS VSS VDD VDD cmpb sky130_fd_sc_hd__inv_1
 xtob cmpb VSS VSS VDD VDD CMP sky130_fd_sc_hd__inv_1
 .ends
