@@ -117,6 +117,77 @@ def settling_rows_from_log(path):
     return [[cycle, value] for cycle, value in enumerate(values)]
 
 
+TRIM_BITS = (16, 8, 4, 2, 1)
+TRIM_PASSES = ((0, 0, "i_straight"), (0, 1, "i_swapped"), (1, 0, "q_straight"), (1, 1, "q_swapped"))
+
+
+def sar_result(decisions, swapped):
+    """Code that a 5-bit search ends on, from its (trial, comparator) pairs in order.
+
+    The comparator reads 1 when its first input (the output, straight) is above the second, so a
+    straight search keeps a trial bit when it reads 0 and a swapped search when it reads 1.
+    """
+    if len(decisions) != len(TRIM_BITS):
+        raise ValueError(f"a search needs {len(TRIM_BITS)} decisions, found {len(decisions)}")
+    code = 0
+    for bit, (trial, comparator) in zip(TRIM_BITS, decisions):
+        if trial != code | bit:
+            raise ValueError(f"trial {trial} where the search should try {code | bit}")
+        if comparator not in (0, 1):
+            raise ValueError(f"comparator reading {comparator} is not a bit")
+        if comparator == swapped:
+            code = trial
+    return code
+
+
+def rounded_average(first, second):
+    return (first + second + 1) // 2
+
+
+def trim_figures(decisions, values, limit_mv=2.0):
+    """Codes of each search, their averages against the held codes, and the trim verdict."""
+    figures = {}
+    averages = {}
+    for selq, swap, name in TRIM_PASSES:
+        rows = [(row["code_q"] if selq else row["code_i"], row["cmp"])
+                for row in decisions if row["selq"] == selq and row["swap"] == swap]
+        figures[f"code_{name}"] = sar_result(rows, swap)
+    for channel in ("i", "q"):
+        averages[channel] = rounded_average(figures[f"code_{channel}_straight"], figures[f"code_{channel}_swapped"])
+        held = values.get(f"code_{channel}")
+        if held is None:
+            raise ValueError(f"no held code for {channel}")
+        figures[f"codes_match_{channel}"] = int(held == averages[channel])
+    for name in ("offset_after_i_mv", "offset_after_q_mv"):
+        if name not in values:
+            raise ValueError(f"no reading {name}")
+    worst = max(abs(values["offset_after_i_mv"]), abs(values["offset_after_q_mv"]))
+    figures["offset_after_worst_mv"] = worst
+    figures["trimmed_ok"] = int(worst <= limit_mv)
+    return figures
+
+
+def trim_readings_from_log(path):
+    """Decision lines and named values of a trim run."""
+    decisions, values = [], {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == ["decision"]:
+                if len(words) != 12:
+                    raise ValueError(f"{path}: garbled decision line: {line.strip()!r}")
+                fields = dict(zip(words[2::2], words[3::2]))
+                decisions.append({key: int(float(fields[key])) for key in ("selq", "swap", "code_i", "code_q", "cmp")})
+            elif len(words) == 3 and words[1] == "=":
+                try:
+                    values[words[0]] = float(words[2])
+                except ValueError:
+                    raise ValueError(f"{path}: not a number: {line.strip()!r}")
+    if len(decisions) != 20:
+        raise ValueError(f"{path}: expected 20 decisions, found {len(decisions)}")
+    return decisions, values
+
+
 def main(argv):
     kind = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -124,6 +195,11 @@ def main(argv):
         rows = magnitude_rows_from_log(os.path.join(folder, "run.log"))
     elif kind == "settling":
         rows = settling_rows_from_log(os.path.join(folder, "run.log"))
+    elif kind == "trim":
+        decisions, values = trim_readings_from_log(os.path.join(folder, "run.log"))
+        for name, value in trim_figures(decisions, values).items():
+            print(f"{name} = {value:.6g}")
+        return
     else:
         raise ValueError(f"no reader for {kind}")
     figures = {"magnitude": magnitude_figures, "settling": settling_figures}[kind](rows)

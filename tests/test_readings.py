@@ -123,3 +123,92 @@ def test_settling_log_without_readings_fails(tmp_path):
     path.write_text("vn = garbled\n")
     with pytest.raises(ValueError):
         readings.settling_rows_from_log(str(path))
+
+
+def test_sar_result_of_a_straight_search():
+    # the output sits between codes 5 and 6: trials 16 and 8 read above, 4 below, 6 above, 5 below
+    decisions = [(16, 1), (8, 1), (4, 0), (6, 1), (5, 0)]
+    assert readings.sar_result(decisions, swapped=0) == 5
+
+
+def test_sar_result_of_a_swapped_search_keeps_on_the_other_reading():
+    decisions = [(16, 1), (24, 0), (20, 0), (18, 1), (19, 0)]
+    assert readings.sar_result(decisions, swapped=1) == 18
+
+
+def test_sar_result_refuses_a_trial_out_of_sequence():
+    with pytest.raises(ValueError):
+        readings.sar_result([(16, 1), (24, 1), (4, 0), (6, 1), (5, 0)], swapped=0)
+
+
+def test_rounded_average_rounds_half_up():
+    assert readings.rounded_average(5, 18) == 12
+    assert readings.rounded_average(18, 5) == 12
+    assert readings.rounded_average(4, 6) == 5
+
+
+def _decisions(passes):
+    rows = []
+    for (selq, swap), pairs in passes.items():
+        for trial, comparator in pairs:
+            rows.append({"selq": selq, "swap": swap, "cmp": comparator,
+                         "code_i": 0 if selq else trial, "code_q": trial if selq else 0})
+    return rows
+
+
+SEARCHES = {(0, 0): [(16, 1), (8, 1), (4, 0), (6, 1), (5, 0)],
+            (0, 1): [(16, 1), (24, 0), (20, 0), (18, 1), (19, 0)],
+            (1, 0): [(16, 0), (24, 0), (28, 1), (26, 1), (25, 0)],
+            (1, 1): [(16, 1), (24, 1), (28, 1), (30, 0), (29, 0)]}
+
+
+def test_trim_figures_pass_and_codes_match():
+    values = {"code_i": 12, "code_q": 27, "offset_after_i_mv": 0.3, "offset_after_q_mv": -1.9}
+    figures = readings.trim_figures(_decisions(SEARCHES), values)
+    assert figures["code_i_straight"] == 5 and figures["code_i_swapped"] == 18
+    assert figures["code_q_straight"] == 25 and figures["code_q_swapped"] == 28
+    assert figures["codes_match_i"] == 1 and figures["codes_match_q"] == 1
+    assert figures["trimmed_ok"] == 1
+    assert figures["offset_after_worst_mv"] == pytest.approx(1.9)
+
+
+def test_trim_fails_on_either_output_in_both_orders():
+    for offset_i, offset_q in ((2.5, 0.1), (0.1, -2.5)):
+        values = {"code_i": 12, "code_q": 27, "offset_after_i_mv": offset_i, "offset_after_q_mv": offset_q}
+        figures = readings.trim_figures(_decisions(SEARCHES), values)
+        assert figures["trimmed_ok"] == 0
+        assert figures["offset_after_worst_mv"] == pytest.approx(2.5)
+
+
+def test_trim_flags_a_held_code_that_is_not_the_average():
+    values = {"code_i": 11, "code_q": 27, "offset_after_i_mv": 0.0, "offset_after_q_mv": 0.0}
+    assert readings.trim_figures(_decisions(SEARCHES), values)["codes_match_i"] == 0
+
+
+def test_trim_figures_from_a_run_log():
+    decisions, values = readings.trim_readings_from_log(os.path.join(CASES, "trim_run.txt"))
+    figures = readings.trim_figures(decisions, values)
+    assert figures["code_i_straight"] == 5 and figures["code_i_swapped"] == 18
+    assert figures["codes_match_i"] == 1 and figures["codes_match_q"] == 1
+    assert figures["trimmed_ok"] == 1
+
+
+def test_trim_log_with_a_missing_decision_fails(tmp_path):
+    lines = open(os.path.join(CASES, "trim_run.txt")).read().splitlines()
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(line for line in lines if not line.startswith("decision 7 ")) + "\n")
+    with pytest.raises(ValueError):
+        readings.trim_readings_from_log(str(path))
+
+
+def test_trim_log_with_a_garbled_decision_fails(tmp_path):
+    text = open(os.path.join(CASES, "trim_run.txt")).read().replace("decision 3 selq 0", "decision 3 selq")
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        readings.trim_readings_from_log(str(path))
+
+
+def test_trim_without_its_readings_fails():
+    with pytest.raises(ValueError):
+        readings.trim_figures(_decisions(SEARCHES), {"code_i": 12, "code_q": 27})
