@@ -14,7 +14,8 @@ ipd PD 0 dc {idc}
 * The clock starts shortly before the trim, so the 100 LO cycles before it run at a long step.
 vtrimclk trimclk_src 0 pulse(0 {vdd} {tclock} 2n 2n 0.5u 1u)
 rtrimclk trimclk_src trimclk 1k
-vtrimrst trimrst_src 0 pwl(0 0 1u 0 1.002u {vdd})
+* The reset must fall after time zero: a level that starts low gives the logic no edge.
+vtrimrst trimrst_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 1.5u 0 1.502u {vdd})
 rtrimrst trimrst_src trimrst 1k
 vtrimstart trimstart_src 0 pwl(0 0 {tstart} 0 {tstart + 2n} {vdd})
 rtrimstart trimstart_src trimstart 1k
@@ -84,6 +85,22 @@ echo "offset_after_i_mv = $&offset_after_i_mv"
 echo "offset_after_q_mv = $&offset_after_q_mv"
 echo "done_to_reading_us = $&done_to_reading_us"
 echo "trim_time_us = $&trim_time_us"
+
+* codes after reset, before the trim
+meas tran rbit4 find v(ci4) at=$&tbefore
+meas tran rbit3 find v(ci3) at=$&tbefore
+meas tran rbit2 find v(ci2) at=$&tbefore
+meas tran rbit1 find v(ci1) at=$&tbefore
+meas tran rbit0 find v(ci0) at=$&tbefore
+meas tran rqbit4 find v(cq4) at=$&tbefore
+meas tran rqbit3 find v(cq3) at=$&tbefore
+meas tran rqbit2 find v(cq2) at=$&tbefore
+meas tran rqbit1 find v(cq1) at=$&tbefore
+meas tran rqbit0 find v(cq0) at=$&tbefore
+let reset_i = 16*(rbit4 gt vdd_half) + 8*(rbit3 gt vdd_half) + 4*(rbit2 gt vdd_half) + 2*(rbit1 gt vdd_half) + (rbit0 gt vdd_half)
+let reset_q = 16*(rqbit4 gt vdd_half) + 8*(rqbit3 gt vdd_half) + 4*(rqbit2 gt vdd_half) + 2*(rqbit1 gt vdd_half) + (rqbit0 gt vdd_half)
+echo "code_i_reset = $&reset_i"
+echo "code_q_reset = $&reset_q"
 
 * each decision: the trial code on the channel's DAC and the comparator, read as the strobe ends
 let decision = 1

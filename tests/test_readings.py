@@ -188,7 +188,8 @@ def test_trim_flags_a_held_code_that_is_not_the_average():
 def test_trim_figures_from_a_run_log():
     decisions, values = readings.trim_readings_from_log(os.path.join(CASES, "trim_run.txt"))
     figures = readings.trim_figures(decisions, values)
-    assert figures["code_i_straight"] == 5 and figures["code_i_swapped"] == 18
+    assert figures["code_i_straight"] == 7 and figures["code_i_swapped"] == 18
+    assert figures["code_q_straight"] == 7 and figures["code_q_swapped"] == 19
     assert figures["codes_match_i"] == 1 and figures["codes_match_q"] == 1
     assert figures["trimmed_ok"] == 1
 
