@@ -58,4 +58,16 @@ cycles. The reader now takes the 251 .meas readings from the run log: 128 cycles
 120 at ff, so ss misses the 130-cycle bound.
 
 ## Magnitude run at ss aborts
-ngspice stops with "timestep too small" at 23.8 ms, in the 180-degree half of the 20 nA run at ss. Open.
+ngspice stopped with "timestep too small" at 23.8 ms, in the 180-degree half of the 20 nA run at ss.
+The cause was in the top: ngspice ignores case, so the buffered nets phi1i, selq, swap, sample and strobe
+were the ports PHI1I, SELQ and so on, and every LO and trim input was a pair of cross-coupled inverters
+fighting the bench's 1 kOhm. The buffered nets now have names of their own (lo1i, lo1i_n, mux_selq,
+cmp_strobe), and a test of the project's netlists fails on any two names equal but for case. With the
+old feedback element the ss run then completed (49.3 mV at 20 nA, -1.21 dB, `signoff sim ... magnitude
+--corner ss`).
+
+## Trim started from unknown codes
+The first trim bench held TRIM_RST_N low from time zero. Icarus saw no falling edge, so the reset never
+ran, both codes stayed unknown and the bridges drove them as 0 until the search set them. The offset
+read before the trim was that of code 0 (about -13 mV at ss). The reset pulse now falls at 0.5 us, and
+the bench prints both codes before the trim (16 and 16).
