@@ -26,6 +26,14 @@ xmpcascode pmid VCP 0 VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 
 .control
 save v(VDD) v(VBN) v(VBP) v(VCN) v(VCP) v(nmid) v(pmid) i(vsupply) i(vsense)
++ v(xdut.ngate) v(xdut.source)
++ @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmp4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmn2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmn2b.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmn2c.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmn2d.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmn2e.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmn2f.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmn2g.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmn2h.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmnunit.msky130_fd_pr__nfet_01v8[vdsat] @m.xmpunit.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 100u 0 50n
 
 let iref = i(vsense)
@@ -62,5 +70,32 @@ echo "vcp_v = $&vcp"
 echo "iref_ua = $&iref_ua"
 echo "vds_n_mv = $&vds_n_mv"
 echo "vds_p_mv = $&vds_p_mv"
+
+* headroom at the end, Vds minus Vdsat in mV
+* The core's mirror outputs and ratio units, and the unit devices under the cascodes above.
+* The scalars vbn, vbp, vcn and vcp above now shadow the node voltages of the same names.
+let source_end = v(xdut.source)[nfinal]
+let mp1 = vdd_final - v(xdut.ngate)[nfinal] - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat][nfinal])
+let mp3 = vdd_final - vbn - abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vdsat][nfinal])
+let mp4 = vdd_final - vcn - abs(@m.xdut.xmp4.msky130_fd_pr__pfet_01v8[vdsat][nfinal])
+let mn5 = vcp - abs(@m.xdut.xmn5.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let ratio_vds = vbp - source_end
+let mn2a = ratio_vds - abs(@m.xdut.xmn2a.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let mn2b = ratio_vds - abs(@m.xdut.xmn2b.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let mn2c = ratio_vds - abs(@m.xdut.xmn2c.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let mn2d = ratio_vds - abs(@m.xdut.xmn2d.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let mn2e = ratio_vds - abs(@m.xdut.xmn2e.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let mn2f = ratio_vds - abs(@m.xdut.xmn2f.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let mn2g = ratio_vds - abs(@m.xdut.xmn2g.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let mn2h = ratio_vds - abs(@m.xdut.xmn2h.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+compose core values $&mp1 $&mp3 $&mp4 $&mn5 $&mn2a $&mn2b $&mn2c $&mn2d $&mn2e $&mn2f $&mn2g $&mn2h
+let headroom_core_mv = vecmin(core)*1e3
+let unit_n = v(nmid)[nfinal] - abs(@m.xmnunit.msky130_fd_pr__nfet_01v8[vdsat][nfinal])
+let unit_p = vdd_final - v(pmid)[nfinal] - abs(@m.xmpunit.msky130_fd_pr__pfet_01v8[vdsat][nfinal])
+let headroom_cascode_mv = min(unit_n, unit_p)*1e3
+let headroom_worst_mv = min(headroom_core_mv, headroom_cascode_mv)
+echo "headroom_core_mv = $&headroom_core_mv"
+echo "headroom_cascode_mv = $&headroom_cascode_mv"
+echo "headroom_worst_mv = $&headroom_worst_mv"
 .endc
 .end
