@@ -11,12 +11,12 @@ T {wire load} 400 -140 0 0 0.2 0.2 {}
 C {iopin.sym} 20 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 20 -370 0 1 {name=p2 lab=PD}
 C {iopin.sym} 20 -340 0 1 {name=p3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M1 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M1 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 -270 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 220 -300 0 1 {name=l4 lab=mid}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -210 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 180 -180 0 0 {name=l6 lab=mid}
 C {lab_pin.sym} 220 -150 0 1 {name=l7 lab=PD}

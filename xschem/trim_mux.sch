@@ -81,62 +81,62 @@ C {lab_pin.sym} 1240 -520 0 1 {name=l40 lab=encnqb}
 C {sky130_stdcells/inv_1.sym} 1440 -520 0 0 {name=xinvcnr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1400 -520 0 0 {name=l41 lab=encnr}
 C {lab_pin.sym} 1480 -520 0 1 {name=l42 lab=encnrb}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -280 0 0 {name=Mtgcpin L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -280 0 0 {name=Mtgcpin L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -310 0 1 {name=l43 lab=OUTI}
 C {lab_pin.sym} 180 -280 0 0 {name=l44 lab=encpi}
 C {lab_pin.sym} 220 -250 0 1 {name=l45 lab=CP}
 C {lab_pin.sym} 220 -280 0 1 {name=l46 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=Mtgcpip L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=Mtgcpip L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -110 0 1 {name=l47 lab=OUTI}
 C {lab_pin.sym} 180 -140 0 0 {name=l48 lab=encpib}
 C {lab_pin.sym} 220 -170 0 1 {name=l49 lab=CP}
 C {lab_pin.sym} 220 -140 0 1 {name=l50 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -280 0 0 {name=Mtgcpqn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -280 0 0 {name=Mtgcpqn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -310 0 1 {name=l51 lab=OUTQ}
 C {lab_pin.sym} 420 -280 0 0 {name=l52 lab=encpq}
 C {lab_pin.sym} 460 -250 0 1 {name=l53 lab=CP}
 C {lab_pin.sym} 460 -280 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -140 0 0 {name=Mtgcpqp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -140 0 0 {name=Mtgcpqp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -110 0 1 {name=l55 lab=OUTQ}
 C {lab_pin.sym} 420 -140 0 0 {name=l56 lab=encpqb}
 C {lab_pin.sym} 460 -170 0 1 {name=l57 lab=CP}
 C {lab_pin.sym} 460 -140 0 1 {name=l58 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -280 0 0 {name=Mtgcprn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -280 0 0 {name=Mtgcprn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 -310 0 1 {name=l59 lab=VREF}
 C {lab_pin.sym} 660 -280 0 0 {name=l60 lab=encpr}
 C {lab_pin.sym} 700 -250 0 1 {name=l61 lab=CP}
 C {lab_pin.sym} 700 -280 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -140 0 0 {name=Mtgcprp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -140 0 0 {name=Mtgcprp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 -110 0 1 {name=l63 lab=VREF}
 C {lab_pin.sym} 660 -140 0 0 {name=l64 lab=encprb}
 C {lab_pin.sym} 700 -170 0 1 {name=l65 lab=CP}
 C {lab_pin.sym} 700 -140 0 1 {name=l66 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -280 0 0 {name=Mtgcnin L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -280 0 0 {name=Mtgcnin L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -310 0 1 {name=l67 lab=OUTI}
 C {lab_pin.sym} 900 -280 0 0 {name=l68 lab=encni}
 C {lab_pin.sym} 940 -250 0 1 {name=l69 lab=CN}
 C {lab_pin.sym} 940 -280 0 1 {name=l70 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -140 0 0 {name=Mtgcnip L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -140 0 0 {name=Mtgcnip L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -110 0 1 {name=l71 lab=OUTI}
 C {lab_pin.sym} 900 -140 0 0 {name=l72 lab=encnib}
 C {lab_pin.sym} 940 -170 0 1 {name=l73 lab=CN}
 C {lab_pin.sym} 940 -140 0 1 {name=l74 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -280 0 0 {name=Mtgcnqn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -280 0 0 {name=Mtgcnqn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -310 0 1 {name=l75 lab=OUTQ}
 C {lab_pin.sym} 1140 -280 0 0 {name=l76 lab=encnq}
 C {lab_pin.sym} 1180 -250 0 1 {name=l77 lab=CN}
 C {lab_pin.sym} 1180 -280 0 1 {name=l78 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -140 0 0 {name=Mtgcnqp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -140 0 0 {name=Mtgcnqp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -110 0 1 {name=l79 lab=OUTQ}
 C {lab_pin.sym} 1140 -140 0 0 {name=l80 lab=encnqb}
 C {lab_pin.sym} 1180 -170 0 1 {name=l81 lab=CN}
 C {lab_pin.sym} 1180 -140 0 1 {name=l82 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -280 0 0 {name=Mtgcnrn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -280 0 0 {name=Mtgcnrn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -310 0 1 {name=l83 lab=VREF}
 C {lab_pin.sym} 1380 -280 0 0 {name=l84 lab=encnr}
 C {lab_pin.sym} 1420 -250 0 1 {name=l85 lab=CN}
 C {lab_pin.sym} 1420 -280 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -140 0 0 {name=Mtgcnrp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -140 0 0 {name=Mtgcnrp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -110 0 1 {name=l87 lab=VREF}
 C {lab_pin.sym} 1380 -140 0 0 {name=l88 lab=encnrb}
 C {lab_pin.sym} 1420 -170 0 1 {name=l89 lab=CN}

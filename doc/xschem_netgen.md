@@ -32,7 +32,9 @@ compares W, L and the device count of each merged group.
 As a check of the check, a copy of the OTA netlist with one cascode unit widened from 2 to 3 um was
 reported as "match uniquely with property errors", so a changed size does not pass silently.
 
-One difference is not seen by netgen. The hand-written netlists left nrd and nrs at the kit's default of
-0.14/W squares, while the schematics set them to zero. This removes the series source and drain
-resistance (about 35 ohms on a 2 um device, 220 ohms on the 0.42 um dummies), which moved the bias
-bench's reference current by 0.04% and the buffer's phase margin by 0.02 degrees at tt.
+netgen does not compare nrd and nrs. The hand-written netlists left them at the kit's default of
+0.14/W squares, and the schematics give the same values as numbers (0.07 for a 2 um device), because
+an expression in W is not evaluated on a subcircuit call. They matter more than one might expect. With
+nrd and nrs at zero in the sample switches alone, the channel's supply current at tt rose from 14.64 to
+14.87 uA (we have not traced why). With the kit's values the channel reads 14.64 uA, as before the
+move.
