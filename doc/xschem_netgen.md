@@ -12,22 +12,21 @@ only the X line and the DAC's own netlist stays with the DAC.
 ## Comparison with the hand-written netlists
 
 Each new netlist was compared once with the hand-written one it replaces, using netgen with the kit's
-setup file, before the hand-written file was deleted:
+setup file, before the hand-written file was deleted.
 
-    netgen -batch lvs "spice/CELL.spice CELL" "build/xschem/CELL.spice CELL" \
-      $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl CELL.txt
+| Command | Outcome |
+|---|---|
+| `netgen -batch lvs "spice/photoreceptor.spice photoreceptor" "build/xschem/photoreceptor.spice photoreceptor" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl photoreceptor.txt` | match uniquely, no property errors |
+| `netgen -batch lvs "spice/ota_fc.spice ota_fc" "build/xschem/ota_fc.spice ota_fc" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl ota_fc.txt` | match uniquely, no property errors |
+| `netgen -batch lvs "spice/sample_switch.spice sample_switch" "build/xschem/sample_switch.spice sample_switch" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl sample_switch.txt` | match uniquely, no property errors |
+| `netgen -batch lvs "spice/buffer.spice buffer" "build/xschem/buffer.spice buffer" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl buffer.txt` | match uniquely, no property errors |
+| `netgen -batch lvs "spice/bias.spice bias" "build/xschem/bias.spice bias" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl bias.txt` | match uniquely, no property errors |
+| `netgen -batch lvs "spice/trim_mux.spice trim_mux" "build/xschem/trim_mux.spice trim_mux" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl trim_mux.txt` | match uniquely, no property errors |
 
 netgen merges parallel devices, so the unit instances compare equal to the old m= devices, and it
-compares W, L and the device count of each merged group.
-
-| Cell | Result |
-|---|---|
-| photoreceptor | circuits match uniquely, no property errors |
-| ota_fc | circuits match uniquely, no property errors (tail, n and p cascodes merged from units) |
-| sample_switch | circuits match uniquely, no property errors |
-| buffer | circuits match uniquely, no property errors (tail and load merged from units; offset_dac compared as a black box, VCN and VCP unused on both sides) |
-| bias | circuits match uniquely, no property errors (the eight ratio devices merged into one) |
-| trim_mux | circuits match uniquely, no property errors |
+compares W, L and the device count of each merged group. The OTA's tail and cascodes, the buffer's tail
+and load, and the bias core's eight ratio devices were merged this way. In the buffer, offset_dac is
+compared as a black box on both sides, and VCN and VCP are unused ports on both sides.
 
 As a check of the check, a copy of the OTA netlist with one cascode unit widened from 2 to 3 um was
 reported as "match uniquely with property errors", so a changed size does not pass silently.
@@ -37,4 +36,4 @@ netgen does not compare nrd and nrs. The hand-written netlists left them at the 
 an expression in W is not evaluated on a subcircuit call. They matter more than one might expect. With
 nrd and nrs at zero in the sample switches alone, the channel's supply current at tt rose from 14.64 to
 14.87 uA (we have not traced why). With the kit's values the channel reads 14.64 uA, as before the
-move.
+move. The netgen comparison was repeated after this change, with the same outcome for every cell.
