@@ -20,6 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $<
 	test -s $@
+	! grep -q 'IS MISSING' $@
 
 # synthesis and elaboration of the trim logic, from source
 rtl: build/rtl/trim_sar.json
