@@ -45,8 +45,8 @@ cout OUT 0 5f
 save v(OUT) v(CP) v(VDDC) v(xcomp.tail) v(xcomp.outp) v(xcomp.outn) i(vsupplycomp)
 
 * search window and steps
-* The window is +/-64 mV, about 20 sigma of the design's offset, and 12 halvings
-* leave a 31 uV interval. A trip point within two intervals of an edge is an edge hit.
+* The window is +/-64 mV and 12 halvings leave a 31 uV interval. A trip point
+* within two intervals of an edge is an edge hit.
 set window = 0.064
 let steps = 12
 let resolution = 2 * $window / 2^steps
@@ -85,7 +85,6 @@ foreach order 0 1
     set step_keep = "$&step"
     destroy all
     let step = $step_keep
-    let steps = 12
   end
   let trip = ($low + $high) / 2
   let edge_count = $edge_keep + (abs(trip) gt ($window - 2 * $resolution))
