@@ -10,7 +10,7 @@ import case_names  # noqa: E402
 
 
 def test_known_clashes_in_a_case_file():
-    with open(os.path.join(ROOT, "tests", "cases", "case_clash.spice")) as handle:
+    with open(os.path.join(ROOT, "tests", "cases", "case_clash_netlist.txt")) as handle:
         found = case_names.clashes(handle.read(), "case")
     pairs = sorted((scope, first.lower()) for scope, first, _ in found)
     assert pairs == [("case:other", "b"), ("case:twobuf", "phi1"), ("case:twobuf", "phi2")]

@@ -1,23 +1,20 @@
 """Checks of the comparator and offset DAC netlists that xschem writes."""
 
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from case_names import logical_lines  # noqa: E402
 
 
 def netlist(cell):
     path = ROOT / "build" / "xschem" / f"{cell}.spice"
     subprocess.run(["make", "-s", f"build/xschem/{cell}.spice"], cwd=ROOT, check=True)
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    return logical_lines(path.read_text())
 
 
 def ports(lines):
