@@ -1,13 +1,13 @@
 * amplifier: capacitive-feedback gain of 50 around ota_fc
-.subckt amplifier VDD VSS IN VREF OUT VBN VBP VCN VCP VG
+.subckt amplifier VDD VSS IN VREF OUT VBN VBP VCN VCP VPR
 xota VDD VSS VREF virtual OUT VBN VBP VCN VCP ota_fc
-xnetwork VSS IN virtual OUT VG amp_feedback
+xnetwork VDD VSS IN virtual OUT VREF VBP VPR amp_feedback
 .ends
 
 * feedback network on its own, so the loop bench can break the loop at the OTA output
-.subckt amp_feedback VSS IN VIRTUAL OUT VG
+.subckt amp_feedback VDD VSS IN VIRTUAL OUT VREF VBP VPR
 
-* input capacitor, 50 units
+* input capacitor, 78 units, 50 times Cf plus the element's balance capacitors in series
 xcin0 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcin1 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcin2 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -58,14 +58,42 @@ xcin46 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcin47 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcin48 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcin49 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin50 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin51 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin52 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin53 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin54 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin55 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin56 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin57 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin58 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin59 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin60 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin61 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin62 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin63 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin64 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin65 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin66 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin67 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin68 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin69 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin70 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin71 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin72 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin73 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin74 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin75 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin76 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcin77 IN VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * feedback capacitor and pseudo-resistor
 xcf OUT VIRTUAL sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xpseudo VIRTUAL OUT VG pseudo_res
+xpseudo VIRTUAL OUT VDD VSS VREF VBP VPR pseudo_res
 
 * wire loads
 * the Cin bottom plates add about 10% of Cin to IN
-cin_plate IN VSS 40f
+cin_plate IN VSS 30f
 cvirtual VIRTUAL VSS 5f
 cout_plate OUT VSS 3f
 .ends

@@ -4,13 +4,13 @@
 
 * front end
 xpr VDD PD VSS photoreceptor
-xamp VDD VSS PD VREF vamp vbn vbp vcn vcp vg amplifier
+xamp VDD VSS PD VREF vamp vbn vbp vcn vcp vpr amplifier
 * amplifier output wiring to both samplers
 cvamp vamp VSS 10f
 
 * bias
 xbias VDD VSS vbn vbp vcn vcp bias
-xprb VDD VSS VREF vbn vg pseudo_res_bias
+xprb VDD VSS vbn vpr pseudo_res_bias
 
 * LO drivers: each phase and its complement, both from kit inverters
 xlo1ia PHI1I VSS VSS VDD VDD lo1i_n sky130_fd_sc_hd__inv_1
