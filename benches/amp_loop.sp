@@ -74,18 +74,24 @@ xlo2qa phi2q_in 0 0 VDD VDD lo2q_n sky130_fd_sc_hd__inv_1
 xlo2qb lo2q_n 0 0 VDD VDD lo2q sky130_fd_sc_hd__inv_1
 
 .control
-save VDD OUT VREF IN OTA_OUT FEEDBACK xdut.virtual xdut.xnetwork.xpseudo.middle xdut.xnetwork.xpseudo.well xdut.xnetwork.xpseudo.gate xdut.xnetwork.xpseudo.shifted @m.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]
+save VDD OUT VREF IN OTA_OUT FEEDBACK xdut.virtual xdut.xnetwork.xpseudo.middle xdut.xnetwork.xpseudo.well xdut.xnetwork.xpseudo.gate xdut.xnetwork.xpseudo.shifted xdut.xnetwork.xpseudo.unit @m.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]
 op
 let dc_offset_mv = (v(OUT) - v(VREF))*1e3
 let bias_unit_ua = @m.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]*1e6
 let well_to_middle_mv = (v(xdut.xnetwork.xpseudo.well) - v(xdut.xnetwork.xpseudo.middle))*1e3
 let gate_drive_v = v(xdut.xnetwork.xpseudo.well) - v(xdut.xnetwork.xpseudo.gate)
 let follower_margin_v = v(VDD) - v(xdut.xnetwork.xpseudo.shifted)
+* middle-node range over which the well follower and its sources keep 100 mV of Vds
+let follower_shift = v(xdut.xnetwork.xpseudo.shifted) - v(xdut.xnetwork.xpseudo.middle)
+let follower_low_v = v(xdut.xnetwork.xpseudo.unit) + 0.1 - follower_shift
+let follower_high_v = v(VDD) - 0.1 - follower_shift
 echo "bias_unit_ua = $&bias_unit_ua"
 echo "dc_offset_mv = $&dc_offset_mv"
 echo "well_to_middle_mv = $&well_to_middle_mv"
 echo "gate_drive_v = $&gate_drive_v"
 echo "follower_margin_v = $&follower_margin_v"
+echo "follower_low_v = $&follower_low_v"
+echo "follower_high_v = $&follower_high_v"
 
 * DC output shift with a stray current out of the well
 let out_base = v(OUT)
