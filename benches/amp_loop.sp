@@ -141,9 +141,9 @@ echo "pm_deg = $&pm_deg"
 * signal-dependent offset: mean of the amplifier output over the last 10 cycles with the
 * modulation on against DC light only; the drift of that mean and of the element's gate
 * over the 10 cycles before shows that the element's bias nodes have settled
-save vamp xamp.xnetwork.xpseudo.gate
-let tend_dc = 6u + 50*100u
-let tend_mod = 6u + 200*100u
+save vamp xamp.virtual xamp.xnetwork.xpseudo.gate
+let tend_dc = 6u + 40*100u
+let tend_mod = 6u + 160*100u
 let tlast_dc = tend_dc - 1m
 let tprev_dc = tend_dc - 2m
 let tlast_mod = tend_mod - 1m
@@ -162,12 +162,14 @@ option method=gear
 tran 1u $tend_dc 0 1u
 meas tran mean_last avg v(vamp) from=$tlast_dc to=$tend_dc
 meas tran mean_prev avg v(vamp) from=$tprev_dc to=$tlast_dc
+meas tran virtual_last avg v(xamp.virtual) from=$tlast_dc to=$tend_dc
 meas tran gate_last avg v(xamp.xnetwork.xpseudo.gate) from=$tlast_dc to=$tend_dc
 meas tran gate_prev avg v(xamp.xnetwork.xpseudo.gate) from=$tprev_dc to=$tlast_dc
 let drift = abs(mean_last - mean_prev)*1e3
 let gate_drift = abs(gate_last - gate_prev)*1e3
 set mean0 = "$&mean_last"
 set drift0 = "$&drift"
+set virtual0 = "$&virtual_last"
 set gate_drift0 = "$&gate_drift"
 
 alterparam idc=20n
@@ -177,12 +179,14 @@ option method=gear
 tran 1u $tend_mod 0 1u
 meas tran mean_last avg v(vamp) from=$tlast_mod to=$tend_mod
 meas tran mean_prev avg v(vamp) from=$tprev_mod to=$tlast_mod
+meas tran virtual_last avg v(xamp.virtual) from=$tlast_mod to=$tend_mod
 meas tran gate_last avg v(xamp.xnetwork.xpseudo.gate) from=$tlast_mod to=$tend_mod
 meas tran gate_prev avg v(xamp.xnetwork.xpseudo.gate) from=$tprev_mod to=$tlast_mod
 let drift = abs(mean_last - mean_prev)*1e3
 let gate_drift = abs(gate_last - gate_prev)*1e3
 set mean1 = "$&mean_last"
 set drift1 = "$&drift"
+set virtual1 = "$&virtual_last"
 set gate_drift1 = "$&gate_drift"
 
 alterparam idc=500n
@@ -192,12 +196,14 @@ option method=gear
 tran 1u $tend_dc 0 1u
 meas tran mean_last avg v(vamp) from=$tlast_dc to=$tend_dc
 meas tran mean_prev avg v(vamp) from=$tprev_dc to=$tlast_dc
+meas tran virtual_last avg v(xamp.virtual) from=$tlast_dc to=$tend_dc
 meas tran gate_last avg v(xamp.xnetwork.xpseudo.gate) from=$tlast_dc to=$tend_dc
 meas tran gate_prev avg v(xamp.xnetwork.xpseudo.gate) from=$tprev_dc to=$tlast_dc
 let drift = abs(mean_last - mean_prev)*1e3
 let gate_drift = abs(gate_last - gate_prev)*1e3
 set mean2 = "$&mean_last"
 set drift2 = "$&drift"
+set virtual2 = "$&virtual_last"
 set gate_drift2 = "$&gate_drift"
 
 alterparam idc=500n
@@ -207,23 +213,27 @@ option method=gear
 tran 1u $tend_mod 0 1u
 meas tran mean_last avg v(vamp) from=$tlast_mod to=$tend_mod
 meas tran mean_prev avg v(vamp) from=$tprev_mod to=$tlast_mod
+meas tran virtual_last avg v(xamp.virtual) from=$tlast_mod to=$tend_mod
 meas tran gate_last avg v(xamp.xnetwork.xpseudo.gate) from=$tlast_mod to=$tend_mod
 meas tran gate_prev avg v(xamp.xnetwork.xpseudo.gate) from=$tprev_mod to=$tlast_mod
 let drift = abs(mean_last - mean_prev)*1e3
 let gate_drift = abs(gate_last - gate_prev)*1e3
 set mean3 = "$&mean_last"
 set drift3 = "$&drift"
+set virtual3 = "$&virtual_last"
 set gate_drift3 = "$&gate_drift"
 
 let signal_offset_20n_mv = ($mean1 - $mean0)*1e3
 let signal_offset_500n_mv = ($mean3 - $mean2)*1e3
 let signal_offset_mv = max(abs(signal_offset_20n_mv), abs(signal_offset_500n_mv))
 let settle_drift_mv = max(max($drift0, $drift1), max($drift2, $drift3))
+let virtual_offset_mv = max(abs($virtual1 - $virtual0), abs($virtual3 - $virtual2))*1e3
 let gate_drift_mv = max(max($gate_drift0, $gate_drift1), max($gate_drift2, $gate_drift3))
 echo "signal_offset_20n_mv = $&signal_offset_20n_mv"
 echo "signal_offset_500n_mv = $&signal_offset_500n_mv"
 echo "signal_offset_mv = $&signal_offset_mv"
 echo "settle_drift_mv = $&settle_drift_mv"
 echo "gate_drift_mv = $&gate_drift_mv"
+echo "virtual_offset_mv = $&virtual_offset_mv"
 .endc
 .end

@@ -12,9 +12,10 @@ T {well follower} 600 -900 0 0 0.3 0.3 {}
 T {The follower's drain current is mirrored out of the well, and two equal sources feed both} 600 -880 0 0 0.2 0.2 {}
 T {lvt devices, so each carries one unit at nearly the same Vds and the well lands on the middle node.} 600 -860 0 0 0.2 0.2 {}
 T {gate reference} 1300 -900 0 0 0.3 0.3 {}
-T {A second follower takes the lowest of the middle node, the output and VREF, the latter two raised by about 120 mV,} 1300 -880 0 0 0.2 0.2 {}
+T {lets the output ripple pull the gates down on its low half, which shifts the DC output.} 1300 -820 0 0 0.2 0.2 {}
+T {A second follower takes the lowest of the middle node, the output and VREF, the latter two raised by about 130 mV,} 1300 -880 0 0 0.2 0.2 {}
 T {so with the output near a rail the gates drop and the element turns fully on instead of sitting} 1300 -860 0 0 0.2 0.2 {}
-T {at its replica current. Those two inputs are 30 times weaker, which sets that margin.} 1300 -840 0 0 0.2 0.2 {}
+T {at its replica current. Those two inputs are 48 times weaker, which sets that margin; a smaller margin} 1300 -840 0 0 0.2 0.2 {}
 T {gate level shift: replica copies of the element device in its well carry the bias cell's pA current} 0 -260 0 0 0.3 0.3 {}
 T {n-well junction to the substrate, about 10 x 8 um} 600 -560 0 0 0.2 0.2 {}
 T {wire loads} 1300 -560 0 0 0.2 0.2 {}
@@ -86,12 +87,12 @@ C {lab_pin.sym} 1370 -710 0 1 {name=l45 lab=raised}
 C {lab_pin.sym} 1330 -680 0 0 {name=l46 lab=middle}
 C {lab_pin.sym} 1370 -650 0 1 {name=l47 lab=runit}
 C {lab_pin.sym} 1370 -680 0 1 {name=l48 lab=raised}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -680 0 0 {name=Mrvref L=12 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -680 0 0 {name=Mrvref L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -710 0 1 {name=l49 lab=raised}
 C {lab_pin.sym} 1480 -680 0 0 {name=l50 lab=VREF}
 C {lab_pin.sym} 1520 -650 0 1 {name=l51 lab=runit}
 C {lab_pin.sym} 1520 -680 0 1 {name=l52 lab=raised}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -680 0 0 {name=Mrb L=12 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -680 0 0 {name=Mrb L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1670 -710 0 1 {name=l53 lab=raised}
 C {lab_pin.sym} 1630 -680 0 0 {name=l54 lab=B}
 C {lab_pin.sym} 1670 -650 0 1 {name=l55 lab=runit}
