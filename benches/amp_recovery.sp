@@ -17,7 +17,7 @@ xpr VDD PD 0 photoreceptor
 cpd PD 0 1p
 ipd PD 0 pwl(0 {ilight} {tstep} {ilight} {tstep+1u} {istep})
 xamp VDD 0 PD VREF vamp VBN VBP VCN VCP VPR amplifier
-* C1 and the output wiring, estimated; the LO is left out so that runs of a second stay short
+* C1 and the output wiring, estimated; the LO is left out so that runs of 400 ms stay short
 cvamp vamp 0 50f
 
 .control
