@@ -49,13 +49,18 @@ With ngspice's default tolerances the charge on the floating hold caps drifted b
 comparator bench sets reltol=1e-4, vntol=1e-7, abstol=1e-13 and chgtol=1e-16.
 
 ## Comparator offset sigma 8.2 mV over 40 samples at tt
-The fully-on tail puts the input pair deep in strong inversion, so the small latch devices' mismatch
-dominates at the input. Open: a limited tail current, latch devices near 4/1 and 2/1, and a wider search.
+The 0.42/0.15 reset devices on the integrating nodes dominated, the small latch devices came next, and
+the 30 um2 pair alone gave 2.8 mV. The comparator now has 1/0.5 resets, 4/1 and 2/1 latch devices, a
+12/10 lvt pair and a tail limited by a long device, and its bench searches +/-64 mV. Over 40 samples at tt
+the offset is 1.37 mV sigma with no sample at the window's edge (`signoff sim ... comparator --corner tt
+--samples 40 -j 2`). The pair's gate capacitance (about 0.7 pF each) is close to the 1 pF hold caps, so
+the inputs rise about 90 mV in common mode at the strobe; the mux is open then and the swap cancels it.
 
 ## Settling bench wrote the whole waveform
 wrdata of the per-cycle reading vector wrote the tran plot's full length, so the reader counted 56293
-cycles. The reader now takes the 251 .meas readings from the run log: 128 cycles at tt, 151 at ss and
-120 at ff, so ss misses the 130-cycle bound.
+cycles. The reader now takes the 251 .meas readings from the run log. With the first feedback element
+that gave 128 cycles at tt, 151 at ss and 120 at ff, because the element's rectified drift (see the
+feedback element below) added to the C1/C2 settling.
 
 ## Magnitude run at ss aborts
 ngspice stopped with "timestep too small" at 23.8 ms, in the 180-degree half of the 20 nA run at ss.
@@ -71,3 +76,70 @@ The first trim bench held TRIM_RST_N low from time zero. Icarus saw no falling e
 ran, both codes stayed unknown and the bridges drove them as 0 until the search set them. The offset
 read before the trim was that of code 0 (about -13 mV at ss). The reset pulse now falls at 0.5 us, and
 the bench prints both codes before the trim (16 and 16).
+
+## Feedback element rectified the signal and the sampler's kicks
+The landed pseudo-resistor had its well on the middle node and its gates at a fixed replica level, so
+it conducted more on positive swings. The ripple and the C1 kicks turned into about -13 mV of DC shift
+at the amplifier output, which slowed settling and which a DC-light trim cannot see. The element now
+has its well and gates following its own middle node through nA followers, balance capacitors that hold
+the middle node at half the output swing, and a local replica for the gate drive. Settling reads 78, 83
+and 76 cycles at tt, ss and ff, and the magnitude run completes at every corner (`signoff sim ...
+settling` and `... magnitude`, each corner).
+
+## Well 7 mV below the middle node
+The first well follower and its level diode were short lvt devices at different Vds, fed by separate p
+and n unit sources, so the well sat 6.6 to 7.7 mV below the middle node and gave 3.7 mV of DC offset at
+ff. The follower's drain current is now mirrored into the well's sink and both devices are 4/4 lvt, which
+puts the well within 0.15 to 0.43 mV of the middle node.
+
+## Closed-loop gain fell from 50 to 36
+The gate reference first took the virtual ground on an lvt gate. That gate's capacitance to a node that
+follows the middle node added to Cf. The reference now takes VREF.
+
+## The signal offset depends steeply on the middle node's balance
+At tt, 500 nA, a balance of 48.4% gave -2.5 mV and 49.75% gave -0.56 mV, and a 20/1 reference device on
+the middle node moved the balance to 38.8% at ff. The reference devices stay 4/4 and the output-side
+balance capacitor is 2 x 2.47 um. A faster element also rectifies more (a 133 Hz corner gave 2.6 mV at
+tt against 0.56 mV at 67 Hz), so the local replica has 16 copies and the corner sits at 66 to 78 Hz.
+
+## Signal offset 4.07 mV at ff
+The project's row holds the signal-dependent offset to 3 mV. At ff (70 C) the element still rectifies:
+-3.57 mV at 20 nA and -4.07 mV at 500 nA, while the virtual ground's mean moves by 1 to 2 uV, so the
+OTA is not the source. Three attempts, each with `signoff sim ... amp_loop --corner ff`:
+weaker output and VREF inputs on the gate reference (margin 113 to 130 mV) took 4.48 to 4.07 mV;
+narrower element devices with more current gave 4.34 mV; twice the element current gave 3.75 mV at ff
+but 2.6 mV at tt (from 0.56 mV), so it was reverted. The cause at 70 C is not yet found. Open.
+
+## Transient with the LO ran without end
+The trapezoidal method rang on the LO edges in amp_loop, so 3 ms took minutes. amp_loop's transient
+runs use gear.
+
+## No n-well diode in the combined models
+The kit's sky130_fd_pr__model__parasitic__diode_ps2nw is not in the combined model set, and signoff turns
+D lines into subcircuit calls. spice/well_diode.spice wraps the kit's ngspice model as a subcircuit,
+loaded through the configuration's include list.
+
+## amp_recovery aborts at ss
+Every light step at ss ends in "timestep too small" right after the step, also at ss with 27 C or with
+1.8 V, while tt at 1.62 V runs. A scratch run passed with an ideal sink on the gate node or with gmin of
+1e-12, neither of which the project uses. The pA gate node, as its sink turns off with the output
+railed, is the likely cause. Open.
+
+## Missing symbol still built
+A leaf that placed offset_dac.sym by a bare name netlisted as "IS MISSING" and make still succeeded,
+because xschem looks symbols up on its library path and in the working folder. The schematic now names
+xschem/offset_dac.sym, and the Makefile's rule fails on "IS MISSING" in a netlist.
+
+## nrd and nrs of zero moved the supply current
+The schematic template's nrd=0 and nrs=0 raised the supply current at tt from 14.64 to 14.87 uA, all of it
+in the sample switches. The schematics now carry the kit's 0.14/W written as numbers, because an
+expression in W fails on a subcircuit call.
+
+## netgen blind to device sizes
+netgen takes the kit's devices, called as subcircuits, as black boxes and so matches them without
+comparing W and L. The xschem netlists were compared again with those lines written as M devices,
+which flagged a deliberate change of W.
+
+## A scalar named after a node
+In the startup bench, `let vbp = ...` shadowed the node voltage v(VBP) and ngspice stopped with
+"indexing a scalar". The bench uses the scalar directly.
