@@ -5,13 +5,18 @@ trim: SAR offset trim of I and Q by trim_sar in d_cosim, DC light, LO running
 .param idc=20n
 ipd PD 0 dc {idc}
 
-* trim timing: the LO starts at 6 us, the trim after 100 cycles, readings 0.5 us before PHI1I rises
-.param cycles_before=100
+* trim timing: the LO starts at 6 us, the trim after 60 cycles, readings 0.5 us before PHI1I rises
+* Starting at cycle 60 rather than 200 holds the sign-off's CPU budget. About 0.3 mV of the C1/C2
+* start-up is still settling then (drift_before_10cycle_mv), inside the trim's 2 mV.
+.param cycles_before=60
 .param tstart={6u + cycles_before*period + 1u}
 .param tclock={tstart - 20u}
+.csparam tstart={tstart}
+.csparam tbefore={tstart - 1.5u}
+.csparam tafter={tstart - 1u + 2*period - 0.5u}
 
 * trim clock, reset and start, each through an adc bridge
-* The clock starts shortly before the trim, so the 100 LO cycles before it run at a long step.
+* The clock starts shortly before the trim, so the LO cycles before it run at a long step.
 vtrimclk trimclk_src 0 pulse(0 {vdd} {tclock} 2n 2n 0.5u 1u)
 rtrimclk trimclk_src trimclk 1k
 * The reset must fall after time zero: a level that starts low gives the logic no edge.
@@ -55,9 +60,6 @@ cdone done 0 5f
 .control
 save v(outi) v(outq) v(vref_src) v(vdd) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0)
 + v(cmp) v(strobe) v(selq) v(swap) v(done)
-let tstart = 6u + 100*100u + 1u
-let tbefore = tstart - 1u - 0.5u
-let tafter = tstart - 1u + 2*100u - 0.5u
 let tdrift = tbefore - 1m
 let tstop = tafter + 2u
 tran 1u $&tstop
