@@ -1,6 +1,5 @@
 amp_loop amplifier loop gain, closed-loop gain, DC output and well current
 .include ../spice/amplifier.spice
-.include ../spice/bias.spice
 .include ../spice/demod_core.spice
 
 * supply and reference

@@ -1,6 +1,5 @@
 amp_recovery amplifier output recovery after light steps, with the real feedback element
 .include ../spice/amplifier.spice
-.include ../spice/bias.spice
 
 * supply and reference
 vdd VDD 0 {vdd}

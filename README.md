@@ -4,40 +4,50 @@ PewPhasePixel is a trimmed hard macro for one lock-in pixel channel on SKY130. T
 n-well photodiode (20 to 500 nA with 1.5% modulation at 10 kHz) is compressed by a log photoreceptor,
 amplified by 50 in a capacitive-feedback amplifier, sampled at two LO phases a quarter period apart onto
 C1/C2 integrators, and driven off the pixel as I and Q by two unity-gain buffers with 5-bit offset DACs.
+A SAR trim sets both DACs once, with DC light, through a StrongARM comparator whose inputs are swapped
+for a second search so that its own offset cancels.
 
 ```
  PD --[photoreceptor]--Cin--[OTA, Cf, pseudo-R]--vamp--[S1 C1 S2 C2]--[buffer I + DAC]-- OUTI
                                                      +--[S1 C1 S2 C2]--[buffer Q + DAC]-- OUTQ
- [bias] -> OTA, buffers, DACs, pseudo-R replica       OUTI/OUTQ, VREF -> [trim mux] -> [StrongARM] -> [trim SAR]
+ [bias] -> OTA, buffers, DACs, pseudo-R           OUTI/OUTQ, VREF -> [trim mux] -> [StrongARM] -> [trim SAR]
 ```
+
+The amplifier's feedback element is two series pfets whose well and gates follow their own middle node
+through nA followers. Balance capacitors hold the middle node at half the output swing, so the element
+conducts alike on both half-waves and neither the 10 kHz ripple nor the sampler's kicks rectify into an
+output offset. The gate drive comes from a local replica and is clamped against the output and VREF, so a
+railed output turns the element fully on.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics, netlisted by `make xschem` into build/xschem/ |
+| spice/ | amplifier, demodulator core and top as SPICE subcircuits, and the n-well diode wrapper |
+| rtl/ | trim_sar, the trim logic in SystemVerilog |
+| benches/ | one ngspice deck per bench, and the readers of their run logs |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| tests/ | tests of our own measurement code and netlists, their cases, and the planted fault |
+| doc/ | design review table, design failures, xschem netgen comparison |
 
 ## Results
 
-Figures come from the schematic (hand-written SPICE leaves, kit models), one `signoff sim` run each.
-
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| ota_gain | at least 60 dB | 70.85 | 70.97 | 70.17 | `signoff sim ... ota --corner C` |
-| amplifier_phase_margin | at least 50 deg | 113.9 | 115.8 | 111.9 | `signoff sim ... amp_loop --corner C` |
-| buffer_phase_margin | at least 50 deg | 73.6 | 79.2 | 66.7 | `signoff sim ... buffer_loop --corner C` |
-| supply_current | at most 30 uA | 16.35 | | | `signoff sim ... supply --corner tt` |
-| magnitude_typical, magnitude | at least 30 mV | 55.2 | run aborted (timestep too small at 23.8 ms) | 60.3 | `signoff run`, magnitude bench (about 6 min a corner) |
-| dc_independence | within 3 dB | -1.11 | run aborted | -1.30 | same run |
-| bias_startup | at most 50 us | 1.12 | 1.87 | 0 | `signoff sim ... startup --corner C` |
-| comparator_offset | at most 3 mV sigma, 40 samples | 8.17 (missed) | | | `signoff sim -j 1 ... comparator --corner tt --samples 40` |
-| settling | 60 to 130 cycles | 128 | 151 (missed) | 120 | `signoff run`, settling bench |
-
-The amplifier's DC output sits 0.40, -0.04 and 0.18 mV from VREF at tt, ss and ff, and its high-pass
-corner is 13.7, 20.7 and 23.7 Hz (amp_loop). A 2 ms probe of the whole channel at tt gave 53.9 mV of
-amplitude at the amplifier output for 20 nA at 1.5% depth. Everything not yet met or not yet built is in
-signoff/pending.
+@RESULTS@
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice, Icarus Verilog and Yosys,
-and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The project needs `signoff`, the sign-off command of this machine, with ngspice, Icarus Verilog, Yosys
+and xschem, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending
+with its reason, so the channel is not yet signed off.
 
 ## Commands
 
+    make            # trim logic for Icarus and Yosys, leaf netlists from xschem
     make typical    # the channel at typical: I, Q and magnitude
     make test       # the tests: pytest, then signoff run on each configuration, then the pending list
+
+One bench at one corner, while working:
+
+    signoff sim signoff/pewphasepixel.toml amp_loop --corner ss

@@ -143,3 +143,16 @@ which flagged a deliberate change of W.
 ## A scalar named after a node
 In the startup bench, `let vbp = ...` shadowed the node voltage v(VBP) and ngspice stopped with
 "indexing a scalar". The bench uses the scalar directly.
+
+## Trim runs abort at ss in 7 of 40 samples
+With the new feedback element, 7 of the 40 mismatch samples of the trim bench at ss stop with "timestep
+too small", at the release of the four LO phases (5 us), at the first LO edge (6 us) or at a later PHI1I
+edge (506 us). The node named is the element's gate node, the OTA's tail or fold node, or VREF. The other
+33 samples ran and every one trimmed both outputs within 2 mV (`.ci/run`, whole sign-off). Three attempts,
+each on samples 1 to 13 at ss (`signoff sim ... trim --corner ss --samples 13`), where samples 11 and 13
+abort: the default method, gear, and itl4 of 100. All three kept the same two aborts. The run does not
+yet give the yield a figure. Open.
+
+## noise bench's operating point at ss
+At ss the noise bench's operating point converged only by ngspice's transient fallback with the new
+feedback element, so its stretch row depth_noise has no figure at ss (tt and ff run). Open.
