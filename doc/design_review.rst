@@ -18,4 +18,138 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - Severity
      - Fix
      - Test or run, and status
-@ROWS@
+   * - R1
+     - A pfet_01v8 pair with its gates at VREF needs 1.08 V of drive at ss, 0 C, so its tail has no headroom at 1.62 V.
+     - high
+     - pfet_01v8_lvt pairs in the OTA, the buffer and the comparator, sized for their mismatch.
+     - ota and buffer_loop print their worst headroom at every corner. At ss, 0 C, 1.62 V the worst margins are the OTA top mirror at 55.9 mV, the buffer tail at 186 mV and the bias cascode unit at 46 mV; ota_gain 68.87 dB and buffer_phase_margin 74.8 deg there.
+   * - R2
+     - 1 pA of leakage, or ngspice's default gmin, through the teraohm feedback element moves the amplifier's DC output by 100 mV or more.
+     - high
+     - gmin of 1e-15 in every run (``[spice] options``); the element's well driven from a follower (R10).
+     - amp_loop prints dc_offset_mv at every corner. dc_offset_mv 0.026, -0.040 and 0.252 at tt, ss and ff.
+   * - R3
+     - Benches that start with C1 and C2 floating carry up to 6 mV of start-up error after 150 cycles.
+     - high
+     - Every long bench holds all four phases high through the operating point and reads at least 200 cycles after a start or a flip.
+     - magnitude prints the change over the 10 cycles before each reading (settle_10cycle_*_mv), the trim bench drift_before_10cycle_mv. magnitude moved 0.017 to 0.029 mV and settling 0.011 to 0.014 mV over the 10 cycles before their readings at tt, ss and ff (whole sign-off run). The trim bench starts at cycle 60 to hold the CPU budget and prints 0.12 to 0.16 mV of drift there, inside the trim budget.
+   * - R4
+     - A fixed-gate pseudo-resistor gives a time constant near 0.5 s at ss, 0 C, so the OTA stays railed after power-up or a light step.
+     - high
+     - Gate drive from a replica that holds the high-pass corner between 2 and 200 Hz at every corner.
+     - amp_loop prints hp_corner_hz at every corner; amp_recovery records the light-step recovery. hp_corner_hz 66.6, 77.6 and 69.0 at tt, ss and ff. amp_recovery (outside the rows) recovers to 1 mV in 18.3 to 23.5 ms at tt and 23.9 to 29.9 ms at ff; at ss it aborts after the step (pending crossings).
+   * - R5
+     - Floor decisions with a rounded average leave up to 1 LSB, and the LSB shrinks 9% cold.
+     - medium
+     - Residual budgeted at 1 LSB with 1 LSB = 1.0 mV at ss, 0 C.
+     - offset_dac prints lsb_mv and each step including the 15/16 carry. lsb_mv 0.961, 0.947 and 0.942 at ss, tt and ff with the real bias; step_15_16_mv 0.945 at ss. The LSB is nearly flat over temperature with the bias cell, not 9% smaller cold.
+   * - R6
+     - An active-low reset held low when idle would erase the codes.
+     - medium
+     - TRIM_RST_N is pulsed once and held high; reset sets both codes to 16; a rising edge of TRIM_START starts a trim.
+     - The trim bench reads both outputs again 50 us or more after TRIM_DONE with the trim idle (done_to_reading_us). Both codes read 16 after reset (code_i_reset, code_q_reset), and the reading after the trim comes 75.5 us after TRIM_DONE.
+   * - R7
+     - Comparator kickback into unequal source impedances is not cancelled by the swap.
+     - medium
+     - trim_mux samples the output and VREF onto two equal MIM caps and opens before the strobe.
+     - comparator runs both input orders through trim_mux; the trim bench prints the straight and swapped codes. comparator: offset sigma 1.37 mV straight and 1.38 mV swapped over 40 samples at tt; the trim bench prints code_*_straight and code_*_swapped.
+   * - R8
+     - The offset budget was optimistic, so about 5% of 40-sample seed sets would fail 38 of 40.
+     - medium
+     - OTA carried at 3 mV, comparator designed for 1.5 mV, 1 LSB = 1.0 mV at ss, 0 C.
+     - The trim bench prints offset_before_mv and the codes for 40 samples at ss. offset_before_mv spread 5.6 mV sigma over the 33 samples at ss that ran, above the 3.8 mV budgeted; the worst output after trim sat 1.11 mV from VREF. Seven samples abort (pending trim_yield).
+   * - R9
+     - The CI time was underestimated (20 to 30 minutes on 8 cores).
+     - medium
+     - Time the longest runs and keep the whole run within 25 minutes on 8 cores.
+     - The README states the measured time of the whole sign-off run and of its longest bench. The whole .ci/run took 17.9 minutes on 8 cores (138 CPU minutes, amp_loop not included); the longest bench is magnitude at 10 to 11 minutes a corner.
+   * - R10
+     - The pseudo-resistor's well, tied to the middle node, sends its junction leakage and photocurrent through a teraohm half-element (10.7 mV at 24 fA, 62 mV at 0.5 pA at tt).
+     - high
+     - The well follows the middle node through a follower that supplies its current; the amplifier is under metal.
+     - amp_loop carries the kit's well diode and prints the DC shift for 0, 24 fA, 0.5 pA and 5 pA of stray well current at every corner. Shift at most 0.0004 mV at tt, 0.0001 mV at ss and 0.012 mV at ff for 5 pA; the well sits 0.22, 0.43 and -0.15 mV from the middle node.
+   * - R11
+     - The element conducts more on positive swings, so the ripple and the sampler's kicks rectify into about -13 mV of output shift that slows settling and that a DC-light trim cannot see.
+     - high
+     - An odd-symmetric element with its well and gates following its middle node, the middle node balanced by capacitance.
+     - amp_loop's transient part prints signal_offset_20n_mv and signal_offset_500n_mv with the real sampler load; the project's row signal_offset holds it to 3 mV at every corner. signal_offset_mv 0.72 (tt) and 0.91 (ss) met; 4.04 mV at ff missed after three attempts (pending, doc/failures.md).
+   * - R12
+     - Comparator offset 8.17 mV sigma, dominated by its minimum-size reset devices, and a search window that clipped two samples.
+     - high
+     - No minimum-size device on the integrating or latch nodes, a larger lvt pair, a current-limited tail, a window of at least +/-50 mV.
+     - comparator_offset over 40 samples at tt, with edge_hits printed. 1.37 mV sigma over 40 samples at tt, edge_hits 0 in every sample; decisions correct at ss and at ff, 1.62 V.
+   * - R13
+     - DAC cells made with m= draw one mismatch for all their copies.
+     - medium
+     - Every DAC unit cell, reference diode unit and matched mirror unit is a separate instance.
+     - offset_dac over 20 samples at ss prints the spread of the 15/16 carry step. Carry step over 20 samples at ss 1.035 +/- 0.183 mV, all monotonic (the m= DAC gave 1.093 +/- 0.621 mV with one non-monotonic sample); the project row dac_monotonic holds 20 samples at ss.
+   * - R14
+     - Block benches biased from ideal sources and loaded the amplifier with a fixed capacitor, which hid R11.
+     - medium
+     - Every block bench takes its biases from the bias cell and loads its block with its next stage.
+     - ota, amp_loop, buffer_loop and offset_dac print the bias current they ran at. ota tail 1.32, 1.08 and 1.70 uA, buffer tail 0.88, 0.72 and 1.13 uA, offset_dac bias 0.50, 0.41 and 0.65 uA, amp_loop bias unit 0.44, 0.36 and 0.57 uA, at tt, ss and ff.
+   * - R15
+     - No bench measures the magnitude with the extracted core, and 8 fF from vamp to C1 would cut 43 mV to 28 mV unseen.
+     - high
+     - The drawn core's extracted netlist in every channel bench; vamp and the LO lines kept off the held nodes.
+     - Not built yet: the core is not drawn (pending core_layout).
+   * - R16
+     - The wait before a trim or a valid reading is undefined, and a trim started early ends at a wrong code.
+     - medium
+     - The datasheet states the waits after power-up and after a light change, from runs at the slowest corner.
+     - Not built yet: the power-up and light-step runs outside CI (pending crossings). The trim bench starts from the operating point with all phases high and waits 100 LO cycles; it prints drift_before_10cycle_mv to show the output had settled.
+   * - R17
+     - The depth-noise estimate leaves out the photodiode's shot noise and the sampled kT/C terms.
+     - low
+     - Add both terms to the .noise estimate and print each.
+     - Not built yet (pending noise_terms); noise still prints the .noise figure alone.
+   * - R18
+     - ngspice ignores case, so the top's buffered nets phi1i, selq, swap, sample and strobe were its ports, and each input was a latch; the ss magnitude run aborted.
+     - high
+     - Buffered nets renamed (lo1i, lo1i_n, mux_selq, cmp_strobe and so on).
+     - tests/test_case_names.py fails on any two names in the project's netlists that are equal but for case. With the nets renamed the ss magnitude run completes.
+   * - R19
+     - Well at the output, or gates coupled to the middle node, still rectify once their own networks have settled.
+     - high
+     - Well and gates follow the middle node at DC as well as AC, the well from a follower, the gates from a level-shifting follower.
+     - amp_loop's signal offset, read after the element's bias nodes have settled, at every corner. Read after 40 cycles of DC light and 160 with modulation; the gate node moves 0.009 to 0.058 mV over the last 10 cycles. Met at tt and ss, missed at ff (R11).
+   * - R20
+     - Capacitor-coupled gates held the amplifier at a rail for 5 to 20 ms after a -206 mV step.
+     - high
+     - Gates follow the middle node only within a clamp of about 150 mV around the replica's level.
+     - amp_recovery steps the input both ways at ss, 0 C and at the lowest-corner corner. Recovery after the 20 to 500 nA step: 18.3 ms at tt, 23.9 ms at ff; ss aborts (pending crossings).
+   * - R21
+     - A smaller C1 against fixed parasitics raises a to about 1/20 and breaks the 60-cycle floor.
+     - high
+     - C1 stays one 4 x 4 um unit.
+     - settling at every corner. settling 78, 83 and 76 cycles at tt, ss and ff.
+   * - R22
+     - The model cannot see the extracted core's coupling, so model_agreement fails while magnitude passes.
+     - medium
+     - The model takes its sampling gain and a from a run of the drawn core.
+     - Not built yet: the model and the drawn core (pending model, core_layout).
+   * - R23
+     - At the low rail a following element stays at its saturation current, holding OUT at VSS for about 175 ms after a 25-fold light drop.
+     - high
+     - The gates are also held no higher than about 50 mV above OUT minus the replica's gate drive.
+     - amp_recovery after light decreases of 2 and 25 times. Recovery after 500 to 20 nA: 23.5 ms at tt, 29.9 ms at ff; after 40 to 20 nA: 23.3 and 28.9 ms. No bound is stated yet and ss aborts (pending crossings).
+   * - R24
+     - Equal capacitance to each terminal leaves the middle node at 45% of the output swing, because of its own capacitance to ground.
+     - high
+     - Capacitance to OUT equals that to the virtual ground plus the middle node's own, in units of at least 2 x 2 um.
+     - amp_loop prints mid_swing_pct at every corner (target 50 +/- 1). mid_swing_pct 49.75, 50.56 and 49.83 at tt, ss and ff.
+   * - R25
+     - A larger Cin lowers the PD pole at 20 nA but not at 500 nA and breaks dc_independence.
+     - high if chosen
+     - Cf of at most two 2 x 2 um units, Cin of 100 units.
+     - dc_independence at every corner. Cf is one 2 x 2 um unit (the balance capacitors add about half a unit), Cin 78 units; dc_independence -1.66, -1.72 and -1.64 dB at tt, ss and ff.
+   * - R26
+     - The replica spreads the corner 3.4 times from tt to ff, so a tt corner near 150 Hz leaves the range.
+     - medium
+     - A tt corner near 59 Hz or below, or a replica with less spread.
+     - amp_loop prints hp_corner_hz at every corner. The corner spreads only from 66.6 to 77.6 Hz across the corners, well inside 2 to 200 Hz; the crossings are not yet run.
+   * - R27
+     - The recovery runs sat at a faster corner than the slowest, and a 1/1 well follower leaves saturation at ss, 0 C above 0.65 V.
+     - medium
+     - Recovery runs at ss, 0 C and at the lowest-corner corner; the follower kept in saturation over the middle node's range.
+     - amp_recovery at both corners. At ss the well follower stays in saturation (100 mV of Vds) for a middle node from 0.24 to 0.98 V; the ss recovery run aborts (pending crossings).

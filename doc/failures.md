@@ -153,6 +153,8 @@ each on samples 1 to 13 at ss (`signoff sim ... trim --corner ss --samples 13`),
 abort: the default method, gear, and itl4 of 100. All three kept the same two aborts. The run does not
 yet give the yield a figure. Open.
 
-## noise bench's operating point at ss
-At ss the noise bench's operating point converged only by ngspice's transient fallback with the new
-feedback element, so its stretch row depth_noise has no figure at ss (tt and ff run). Open.
+## noise bench after the new feedback element
+At ss the noise bench's operating point converged only by ngspice's transient fallback, so its stretch
+row depth_noise has no figure there. At tt and ff it reads 1.7e-5 and 5.6e-5 %, about 400 times below
+the first element's 0.0073 % and below the photodiode's shot noise alone (about 0.0075 %), so the
+estimate is not trusted until the bench is reworked with the shot-noise and kT/C terms. Open.
