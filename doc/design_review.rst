@@ -62,7 +62,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The CI time was underestimated (20 to 30 minutes on 8 cores).
      - medium
      - Time the longest runs and keep the whole run within 25 minutes on 8 cores.
-     - The README states the measured time of the whole sign-off run and of its longest bench. The whole .ci/run took 17.9 minutes on 8 cores (138 CPU minutes, amp_loop not included); the longest bench is magnitude at 10 to 11 minutes a corner.
+     - The README states the measured time of the whole sign-off run and of its longest bench. The whole .ci/run took 23.1 minutes on 8 cores (158 CPU minutes); the longest bench is magnitude at 10 to 11 minutes a corner, and the 40 trim samples at ss take about 80 CPU minutes together.
    * - R10
      - The pseudo-resistor's well, tied to the middle node, sends its junction leakage and photocurrent through a teraohm half-element (10.7 mV at 24 fA, 62 mV at 0.5 pA at tt).
      - high

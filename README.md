@@ -34,10 +34,9 @@ railed output turns the element fully on.
 ## Results
 
 All figures below are from the schematic (xschem leaves and SPICE upper levels, kit models); the
-demodulator core is not drawn yet. Unless a row says otherwise they come from one whole `.ci/run` on a
-clean clone (`signoff run signoff/pewphasepixel.toml`, its spec/table.md), in which amp_loop did not run
-because its deck still included a deleted leaf file; its figures come from
-`signoff sim signoff/pewphasepixel.toml amp_loop --corner C` on the same tree after that fix.
+demodulator core is not drawn yet. They come from one whole `.ci/run` on a clean clone
+(`signoff run signoff/pewphasepixel.toml`, its spec/table.md and the benches' logs), unless a row says
+otherwise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -45,14 +44,14 @@ because its deck still included a deleted leaf file; its figures come from
 | dc_independence (dB, 20 against 500 nA) | within 3 | -1.66 | -1.72 | -1.64 | met |
 | settling (cycles to 5%) | 60 to 130 | 78 | 83 | 76 | met |
 | trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 33 of 40 ran, 33 met | | pending: 7 runs abort |
-| offset_before_trim (sigma, stretch) | reported | | 5.6 mV over the 33 that ran | | no figure from signoff |
+| offset_before_trim (sigma, stretch) | reported | | 5.6 mV over the 33 that ran (from their logs) | | no figure from signoff |
 | comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | met |
 | ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | met |
-| amplifier_phase_margin (deg, amp_loop) | at least 50 | 106.3 | 107.7 | 101.8 | met |
+| amplifier_phase_margin (deg) | at least 50 | 106.3 | 107.7 | 101.8 | met |
 | buffer_phase_margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | met |
 | bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | met |
 | supply_current (uA, trim idle) | at most 30 | 14.78 | | | met |
-| signal_offset (mV, project row, amp_loop) | at most 3 | 0.72 | 0.91 | 4.04 (missed) | pending at ff |
+| signal_offset (mV, project row) | at most 3 | 0.72 | 0.91 | 4.04 (missed) | pending at ff |
 | dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | met |
 | model_agreement, logic and flow rows | | | | | not built yet |
 
@@ -62,8 +61,8 @@ A stray current of 5 pA out of the element's well moves the DC output by less th
 Every magnitude and settling reading moved by less than 0.03 mV over the 10 cycles before it. After the
 trim the worst output of the 33 samples that ran sat 1.11 mV from VREF, 75 us after TRIM_DONE.
 
-The whole `.ci/run` took 17.9 minutes on 8 cores (138 CPU minutes), of which the spec group took
-1072 s. The longest benches are the magnitude runs, 10 to 11 minutes each, and the 40 trim samples at ss
+The whole `.ci/run` took 23.1 minutes on 8 cores (158 CPU minutes), of which the spec group took
+1380 s. The longest benches are the magnitude runs, 10 to 11 minutes each, and the 40 trim samples at ss
 together take about 80 CPU minutes. The design failures met so far are in doc/failures.md, the review
 findings and their runs in doc/design_review.rst, and everything not yet met or built in signoff/pending.
 
