@@ -6,6 +6,8 @@ S {}
 E {}
 T {pseudo-resistor: two series pfet_01v8 whose well and gates follow their own middle node} 0 -1000 0 0 0.4 0.4 {}
 T {element} 0 -900 0 0 0.3 0.3 {}
+T {Long devices are 20/0.5, not 20/0.42: the kit's 20/0.42 n and p bins have a negative channel-length} 0 -960 0 0 0.2 0.2 {}
+T {modulation (Pclm) at ss, which gave negative output conductance and stalled transient runs at LO edges.} 0 -940 0 0 0.2 0.2 {}
 T {balance capacitors: B (the amplifier output) gets the larger one, because A is an AC ground} 0 -560 0 0 0.2 0.2 {}
 T {and the middle node's own capacitance to ground adds to that side} 0 -540 0 0 0.2 0.2 {}
 T {well follower} 600 -900 0 0 0.3 0.3 {}
@@ -42,12 +44,12 @@ C {lab_pin.sym} 100 -620 0 1 {name=l10 lab=A}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -650 0 0 {name=Ccb model=cap_mim_m3_1 W=2 L=2.47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -680 0 1 {name=l11 lab=middle}
 C {lab_pin.sym} 300 -620 0 1 {name=l12 lab=B}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=Msource0 L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=Msource0 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 680 -800 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 720 -770 0 1 {name=l15 lab=shifted}
 C {lab_pin.sym} 720 -800 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -800 0 0 {name=Msource1 L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -800 0 0 {name=Msource1 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -830 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 830 -800 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 870 -770 0 1 {name=l19 lab=shifted}
@@ -62,22 +64,22 @@ C {lab_pin.sym} 870 -730 0 1 {name=l25 lab=shifted}
 C {lab_pin.sym} 830 -700 0 0 {name=l26 lab=well}
 C {lab_pin.sym} 870 -670 0 1 {name=l27 lab=well}
 C {lab_pin.sym} 870 -700 0 1 {name=l28 lab=shifted}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=Munitdiode L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=Munitdiode L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 1 {name=l29 lab=unit}
 C {lab_pin.sym} 680 -600 0 0 {name=l30 lab=unit}
 C {lab_pin.sym} 720 -570 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 720 -600 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -600 0 0 {name=Mwellsink L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -600 0 0 {name=Mwellsink L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -630 0 1 {name=l33 lab=well}
 C {lab_pin.sym} 830 -600 0 0 {name=l34 lab=unit}
 C {lab_pin.sym} 870 -570 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 870 -600 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -780 0 0 {name=Mrsource0 L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -780 0 0 {name=Mrsource0 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 -810 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1330 -780 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 1370 -750 0 1 {name=l39 lab=raised}
 C {lab_pin.sym} 1370 -780 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -780 0 0 {name=Mrsource1 L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -780 0 0 {name=Mrsource1 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -810 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1480 -780 0 0 {name=l42 lab=VBP}
 C {lab_pin.sym} 1520 -750 0 1 {name=l43 lab=raised}
@@ -102,12 +104,12 @@ C {lab_pin.sym} 1820 -710 0 1 {name=l57 lab=raised}
 C {lab_pin.sym} 1780 -680 0 0 {name=l58 lab=reference}
 C {lab_pin.sym} 1820 -650 0 1 {name=l59 lab=reference}
 C {lab_pin.sym} 1820 -680 0 1 {name=l60 lab=raised}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -580 0 0 {name=Mrunitdiode L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -580 0 0 {name=Mrunitdiode L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 -610 0 1 {name=l61 lab=runit}
 C {lab_pin.sym} 1330 -580 0 0 {name=l62 lab=runit}
 C {lab_pin.sym} 1370 -550 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1370 -580 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -580 0 0 {name=Mrsink L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -580 0 0 {name=Mrsink L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -610 0 1 {name=l65 lab=reference}
 C {lab_pin.sym} 1480 -580 0 0 {name=l66 lab=runit}
 C {lab_pin.sym} 1520 -550 0 1 {name=l67 lab=VSS}
@@ -195,7 +197,7 @@ C {lab_pin.sym} 1770 -210 0 1 {name=l131 lab=reference}
 C {lab_pin.sym} 1730 -180 0 0 {name=l132 lab=gate}
 C {lab_pin.sym} 1770 -150 0 1 {name=l133 lab=gate}
 C {lab_pin.sym} 1770 -180 0 1 {name=l134 lab=well}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=Mreplicasink L=20 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=Mreplicasink L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l135 lab=gate}
 C {lab_pin.sym} 80 -60 0 0 {name=l136 lab=VPR}
 C {lab_pin.sym} 120 -30 0 1 {name=l137 lab=VSS}
