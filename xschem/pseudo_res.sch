@@ -41,7 +41,7 @@ C {lab_pin.sym} 320 -800 0 1 {name=l8 lab=well}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -650 0 0 {name=Cca model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -680 0 1 {name=l9 lab=middle}
 C {lab_pin.sym} 100 -620 0 1 {name=l10 lab=A}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -650 0 0 {name=Ccb model=cap_mim_m3_1 W=2 L=2.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -650 0 0 {name=Ccb model=cap_mim_m3_1 W=2 L=2.42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -680 0 1 {name=l11 lab=middle}
 C {lab_pin.sym} 300 -620 0 1 {name=l12 lab=B}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=Msource0 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
