@@ -27,17 +27,17 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - 1 pA of leakage, or ngspice's default gmin, through the teraohm feedback element moves the amplifier's DC output by 100 mV or more.
      - high
      - gmin of 1e-15 in every run (``[spice] options``); the element's well driven from a follower (R10).
-     - amp_loop prints dc_offset_mv at every corner. dc_offset_mv 0.026, -0.040 and 0.252 at tt, ss and ff.
+     - amp_loop prints dc_offset_mv at every corner. dc_offset_mv 0.026, -0.039 and 0.270 at tt, ss and ff (whole sign-off run).
    * - R3
      - Benches that start with C1 and C2 floating carry up to 6 mV of start-up error after 150 cycles.
      - high
      - Every long bench holds all four phases high through the operating point and reads at least 200 cycles after a start or a flip.
-     - magnitude prints the change over the 10 cycles before each reading (settle_10cycle_*_mv), the trim bench drift_before_10cycle_mv. magnitude moved 0.017 to 0.029 mV and settling 0.011 to 0.014 mV over the 10 cycles before their readings at tt, ss and ff (whole sign-off run). The trim bench starts at cycle 60 to hold the CPU budget and prints 0.12 to 0.16 mV of drift there, inside the trim budget.
+     - magnitude prints the change over the 10 cycles before each reading (settle_10cycle_*_mv), the trim bench drift_before_10cycle_mv. magnitude moved 0.018 to 0.038 mV and settling 0.009 to 0.011 mV over the 10 cycles before their readings at tt, ss and ff (whole sign-off run). The trim bench starts at cycle 60 to hold the CPU budget and prints 0.03 to 0.28 mV of drift there over its 40 samples, inside the trim budget.
    * - R4
      - A fixed-gate pseudo-resistor gives a time constant near 0.5 s at ss, 0 C, so the OTA stays railed after power-up or a light step.
      - high
      - Gate drive from a replica that holds the high-pass corner between 2 and 200 Hz at every corner.
-     - amp_loop prints hp_corner_hz at every corner; amp_recovery records the light-step recovery. hp_corner_hz 66.6, 77.6 and 69.0 at tt, ss and ff. amp_recovery (outside the rows) recovers to 1 mV in 18.3 to 23.5 ms at tt and 23.9 to 29.9 ms at ff; at ss it aborts after the step (pending crossings).
+     - amp_loop prints hp_corner_hz at every corner; amp_recovery records the light-step recovery. hp_corner_hz 48.1, 38.4 and 68.3 at tt, ss and ff (whole sign-off run). amp_recovery (outside the rows) recovers to 1 mV in 22.5 to 32.1 ms at tt, 33.4 to 44.0 ms at ss and 24.5 to 30.5 ms at ff (`signoff sim ... amp_recovery --corner C`); no bound is stated yet (pending crossings).
    * - R5
      - Floor decisions with a rounded average leave up to 1 LSB, and the LSB shrinks 9% cold.
      - medium
@@ -57,7 +57,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The offset budget was optimistic, so about 5% of 40-sample seed sets would fail 38 of 40.
      - medium
      - OTA carried at 3 mV, comparator designed for 1.5 mV, 1 LSB = 1.0 mV at ss, 0 C.
-     - The trim bench prints offset_before_mv and the codes for 40 samples at ss. offset_before_mv spread 5.6 mV sigma over the 33 samples at ss that ran, above the 3.8 mV budgeted; the worst output after trim sat 1.11 mV from VREF. Seven samples abort (pending trim_yield).
+     - The trim bench prints offset_before_mv and the codes for 40 samples at ss. offset_before_trim reads 5.93 mV sigma over the 40 samples at ss, above the 3.8 mV budgeted; all 40 trimmed both outputs within 2 mV (trim_yield 1), the worst sitting 1.34 mV from VREF (whole sign-off run).
    * - R9
      - The CI time was underestimated (20 to 30 minutes on 8 cores).
      - medium
@@ -67,12 +67,12 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The pseudo-resistor's well, tied to the middle node, sends its junction leakage and photocurrent through a teraohm half-element (10.7 mV at 24 fA, 62 mV at 0.5 pA at tt).
      - high
      - The well follows the middle node through a follower that supplies its current; the amplifier is under metal.
-     - amp_loop carries the kit's well diode and prints the DC shift for 0, 24 fA, 0.5 pA and 5 pA of stray well current at every corner. Shift at most 0.0004 mV at tt, 0.0001 mV at ss and 0.012 mV at ff for 5 pA; the well sits 0.22, 0.43 and -0.15 mV from the middle node.
+     - amp_loop carries the kit's well diode and prints the DC shift for 0, 24 fA, 0.5 pA and 5 pA of stray well current at every corner. Shift 0.0005 mV at tt, 0.0004 mV at ss and 0.011 mV at ff for 5 pA; the well sits 0.17, 0.38 and -0.16 mV from the middle node (whole sign-off run).
    * - R11
      - The element conducts more on positive swings, so the ripple and the sampler's kicks rectify into about -13 mV of output shift that slows settling and that a DC-light trim cannot see.
      - high
      - An odd-symmetric element with its well and gates following its middle node, the middle node balanced by capacitance.
-     - amp_loop's transient part prints signal_offset_20n_mv and signal_offset_500n_mv with the real sampler load; the project's row signal_offset holds it to 3 mV at every corner. signal_offset_mv 0.72 (tt) and 0.91 (ss) met; 4.04 mV at ff missed after three attempts (pending, doc/failures.md).
+     - amp_loop's transient part prints signal_offset_20n_mv and signal_offset_500n_mv with the real sampler load; the project's row signal_offset holds it to 3 mV at every corner. signal_offset_mv 1.78 (tt) and 1.76 (ss) met; 4.20 mV at ff missed after six attempts, and the figure moves by 1 to 2 mV with the solver's step and tolerances (pending, doc/failures.md).
    * - R12
      - Comparator offset 8.17 mV sigma, dominated by its minimum-size reset devices, and a search window that clipped two samples.
      - high
@@ -97,7 +97,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The wait before a trim or a valid reading is undefined, and a trim started early ends at a wrong code.
      - medium
      - The datasheet states the waits after power-up and after a light change, from runs at the slowest corner.
-     - Not built yet: the power-up and light-step runs outside CI (pending crossings). The trim bench starts from the operating point with all phases high and waits 100 LO cycles; it prints drift_before_10cycle_mv to show the output had settled.
+     - Not built yet: the power-up and light-step runs outside CI (pending crossings). The trim bench starts from the operating point with all phases high and waits 60 LO cycles; it prints drift_before_10cycle_mv to show the output had settled.
    * - R17
      - The depth-noise estimate leaves out the photodiode's shot noise and the sampled kT/C terms.
      - low
@@ -112,17 +112,17 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - Well at the output, or gates coupled to the middle node, still rectify once their own networks have settled.
      - high
      - Well and gates follow the middle node at DC as well as AC, the well from a follower, the gates from a level-shifting follower.
-     - amp_loop's signal offset, read after the element's bias nodes have settled, at every corner. Read after 40 cycles of DC light and 160 with modulation; the gate node moves 0.009 to 0.058 mV over the last 10 cycles. Met at tt and ss, missed at ff (R11).
+     - amp_loop's signal offset, read after the element's bias nodes have settled, at every corner. Read after 40 cycles of DC light and 160 with modulation; the gate node moves 0.021 to 0.041 mV over the last 10 cycles (whole sign-off run). Met at tt and ss, missed at ff (R11).
    * - R20
      - Capacitor-coupled gates held the amplifier at a rail for 5 to 20 ms after a -206 mV step.
      - high
      - Gates follow the middle node only within a clamp of about 150 mV around the replica's level.
-     - amp_recovery steps the input both ways at ss, 0 C and at the lowest-corner corner. Recovery after the 20 to 500 nA step: 18.3 ms at tt, 23.9 ms at ff; ss aborts (pending crossings).
+     - amp_recovery steps the light both ways at ss, 0 C (the corner with the lowest high-pass corner, 38 Hz) and at tt and ff (`signoff sim ... amp_recovery --corner C`). Recovery to within 1 mV after the 20 to 500 nA step: 22.5 ms at tt, 33.4 ms at ss, 24.5 ms at ff. The stated bound and the datasheet's waits come with the crossings (pending crossings).
    * - R21
      - A smaller C1 against fixed parasitics raises a to about 1/20 and breaks the 60-cycle floor.
      - high
      - C1 stays one 4 x 4 um unit.
-     - settling at every corner. settling 78, 83 and 76 cycles at tt, ss and ff.
+     - settling at every corner. settling 77, 78 and 77 cycles at tt, ss and ff (whole sign-off run).
    * - R22
      - The model cannot see the extracted core's coupling, so model_agreement fails while magnitude passes.
      - medium
@@ -132,24 +132,24 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - At the low rail a following element stays at its saturation current, holding OUT at VSS for about 175 ms after a 25-fold light drop.
      - high
      - The gates are also held no higher than about 50 mV above OUT minus the replica's gate drive.
-     - amp_recovery after light decreases of 2 and 25 times. Recovery after 500 to 20 nA: 23.5 ms at tt, 29.9 ms at ff; after 40 to 20 nA: 23.3 and 28.9 ms. No bound is stated yet and ss aborts (pending crossings).
+     - amp_recovery after light decreases of 2 and 25 times. Recovery to within 1 mV after 500 to 20 nA: 32.1 ms at tt, 44.0 ms at ss, 30.5 ms at ff; after 40 to 20 nA: 31.9, 41.8 and 29.4 ms. No bound is stated yet (pending crossings).
    * - R24
      - Equal capacitance to each terminal leaves the middle node at 45% of the output swing, because of its own capacitance to ground.
      - high
      - Capacitance to OUT equals that to the virtual ground plus the middle node's own, in units of at least 2 x 2 um.
-     - amp_loop prints mid_swing_pct at every corner (target 50 +/- 1). mid_swing_pct 49.75, 50.56 and 49.83 at tt, ss and ff.
+     - amp_loop prints mid_swing_pct at every corner (target 50 +/- 1). mid_swing_pct 49.39, 50.81 and 49.49 at tt, ss and ff (whole sign-off run).
    * - R25
      - A larger Cin lowers the PD pole at 20 nA but not at 500 nA and breaks dc_independence.
      - high if chosen
      - Cf of at most two 2 x 2 um units, Cin of 100 units.
-     - dc_independence at every corner. Cf is one 2 x 2 um unit (the balance capacitors add about half a unit), Cin 78 units; dc_independence -1.66, -1.72 and -1.64 dB at tt, ss and ff.
+     - dc_independence at every corner. Cf is one 2 x 2 um unit (the balance capacitors add about half a unit), Cin 78 units; dc_independence -1.73, -1.79 and -1.64 dB at tt, ss and ff.
    * - R26
      - The replica spreads the corner 3.4 times from tt to ff, so a tt corner near 150 Hz leaves the range.
      - medium
      - A tt corner near 59 Hz or below, or a replica with less spread.
-     - amp_loop prints hp_corner_hz at every corner. The corner spreads only from 66.6 to 77.6 Hz across the corners, well inside 2 to 200 Hz; the crossings are not yet run.
+     - amp_loop prints hp_corner_hz at every corner. The corner spreads from 38.4 Hz (ss) to 68.3 Hz (ff), inside 2 to 200 Hz; the crossings are not yet run.
    * - R27
      - The recovery runs sat at a faster corner than the slowest, and a 1/1 well follower leaves saturation at ss, 0 C above 0.65 V.
      - medium
      - Recovery runs at ss, 0 C and at the lowest-corner corner; the follower kept in saturation over the middle node's range.
-     - amp_recovery at both corners. At ss the well follower stays in saturation (100 mV of Vds) for a middle node from 0.24 to 0.98 V; the ss recovery run aborts (pending crossings).
+     - amp_recovery at ss, tt and ff; ss has the lowest high-pass corner (38 Hz) and the longest recovery, 44.0 ms. At ss the well follower stays in saturation (100 mV of Vds) for a middle node from 0.23 to 0.99 V (amp_loop follower_low_v and follower_high_v).

@@ -6,8 +6,9 @@ S {}
 E {}
 T {pA reference for the pseudo-resistor's replica} 0 -700 0 0 0.4 0.4 {}
 T {a long narrow device on VBN and wide p diodes bring one bias unit down to a few pA} 0 -640 0 0 0.2 0.2 {}
-T {Long devices are 20/0.5 (the kit's 20/0.42 bins have a negative Pclm at ss); 14 p diodes rather than 10} 0 -620 0 0 0.2 0.2 {}
-T {keep the pA current where it was: (0.5/0.42) squared times 10/14 is 1.01.} 0 -600 0 0 0.2 0.2 {}
+T {Long devices are 20/0.5 (the kit's 20/0.42 bins have a negative Pclm at ss). 14 p diodes rather than 10 were} 0 -620 0 0 0.2 0.2 {}
+T {to hold the current, as (0.5/0.42) squared times 10/14 is 1.01, but narrow devices at pA do not scale with W:} 0 -600 0 0 0.2 0.2 {}
+T {the high-pass corner went from 67 to 48 Hz at tt (38 at ss, 68 at ff), inside 2 to 200 Hz.} 0 -580 0 0 0.2 0.2 {}
 T {eight reference diodes, so one copy of the same device in the pseudo-resistor sinks an eighth;} 0 -200 0 0 0.2 0.2 {}
 T {identical devices set the ratio, because unlike devices at pA are off by several times} 0 -180 0 0 0.2 0.2 {}
 T {wire loads} 1100 -560 0 0 0.2 0.2 {}

@@ -34,34 +34,39 @@ railed output turns the element fully on.
 ## Results
 
 All figures below are from the schematic (xschem leaves and SPICE upper levels, kit models); the
-demodulator core is not drawn yet. They come from one whole `.ci/run` on a clean clone
-(`signoff run signoff/pewphasepixel.toml`, its spec/table.md and the benches' logs), unless a row says
-otherwise.
+demodulator core is not drawn yet. They come from one whole `signoff run signoff/pewphasepixel.toml`
+of this tree (its spec/table.md and the benches' logs), the run that `.ci/run` repeats, unless a row
+says otherwise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 51.74 | 47.27 | 58.44 | met |
-| dc_independence (dB, 20 against 500 nA) | within 3 | -1.66 | -1.72 | -1.64 | met |
-| settling (cycles to 5%) | 60 to 130 | 78 | 83 | 76 | met |
-| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 33 of 40 ran, 33 met | | pending: 7 runs abort |
-| offset_before_trim (sigma, stretch) | reported | | 5.6 mV over the 33 that ran (from their logs) | | no figure from signoff |
+| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 51.80 | 47.29 | 58.56 | met |
+| dc_independence (dB, 20 against 500 nA) | within 3 | -1.73 | -1.79 | -1.64 | met |
+| settling (cycles to 5%) | 60 to 130 | 77 | 78 | 77 | met |
+| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 1 (40 of 40) | | met |
+| offset_before_trim (sigma, stretch) | reported | | 5.93 mV | | measured |
 | comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | met |
 | ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | met |
 | amplifier_phase_margin (deg) | at least 50 | 106.3 | 107.7 | 101.8 | met |
 | buffer_phase_margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | met |
 | bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | met |
-| supply_current (uA, trim idle) | at most 30 | 14.78 | | | met |
-| signal_offset (mV, project row) | at most 3 | 0.72 | 0.91 | 4.04 (missed) | pending at ff |
+| supply_current (uA, trim idle) | at most 30 | 14.86 | | | met |
+| signal_offset (mV, project row) | at most 3 | 1.78 | 1.76 | 4.20 (missed) | pending at ff |
 | dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | met |
 | model_agreement, logic and flow rows | | | | | not built yet |
 
-Other figures of the same runs: the amplifier's high-pass corner is 66.6, 77.6 and 69.0 Hz at tt, ss
-and ff, its closed-loop gain 50.1, and its middle node swings 49.7, 50.6 and 49.8% of the output (amp_loop).
-A stray current of 5 pA out of the element's well moves the DC output by less than 0.02 mV at every corner.
-Every magnitude and settling reading moved by less than 0.03 mV over the 10 cycles before it. After the
-trim the worst output of the 33 samples that ran sat 1.11 mV from VREF, 75 us after TRIM_DONE.
+Other figures of the same runs: the amplifier's high-pass corner is 48.1, 38.4 and 68.3 Hz at tt, ss
+and ff, its closed-loop gain 50.2, 49.8 and 49.1, and its middle node swings 49.4, 50.8 and 49.5% of the
+output (amp_loop). A stray current of 5 pA out of the element's well moves the DC output by less than
+0.02 mV at every corner. Every magnitude and settling reading moved by less than 0.04 mV over the 10
+cycles before it. After the trim the worst output of the 40 samples sat 1.34 mV from VREF, 75 us after
+TRIM_DONE. The signal_offset figure moves by 1 to 2 mV with the solver's step and tolerances
+(doc/failures.md). Outside the rows, amp_recovery (`signoff sim signoff/pewphasepixel.toml amp_recovery
+--corner C`) brings the output back within 1 mV of its final value 22.5 to 32.1 ms after a light step at
+tt, 33.4 to 44.0 ms at ss and 24.5 to 30.5 ms at ff.
 
-The whole `.ci/run` took 23.1 minutes on 8 cores (158 CPU minutes), of which the spec group took
+The spec group of that run took 1580 s on 8 cores, with other simulations sharing the cores; on the
+previous tree a whole `.ci/run` took 23.1 minutes (158 CPU minutes), of which the spec group took
 1380 s. The longest benches are the magnitude runs, 10 to 11 minutes each, and the 40 trim samples at ss
 together take about 80 CPU minutes. The design failures met so far are in doc/failures.md, the review
 findings and their runs in doc/design_review.rst, and everything not yet met or built in signoff/pending.

@@ -99,7 +99,7 @@ follows the middle node added to Cf. The reference now takes VREF.
 ## The signal offset depends steeply on the middle node's balance
 At tt, 500 nA, a balance of 48.4% gave -2.5 mV and 49.75% gave -0.56 mV, and a 20/1 reference device on
 the middle node moved the balance to 38.8% at ff. The reference devices stay 4/4 and the output-side
-balance capacitor is 2 x 2.47 um. A faster element also rectifies more (a 133 Hz corner gave 2.6 mV at
+balance capacitor was 2 x 2.47 um (2 x 2.42 um since the 20/0.5 change below). A faster element also rectifies more (a 133 Hz corner gave 2.6 mV at
 tt against 0.56 mV at 67 Hz), so the local replica has 16 copies and the corner sits at 66 to 78 Hz.
 
 ## Signal offset 4.07 mV at ff
@@ -108,7 +108,30 @@ The project's row holds the signal-dependent offset to 3 mV. At ff (70 C) the el
 OTA is not the source. Three attempts, each with `signoff sim ... amp_loop --corner ff`:
 weaker output and VREF inputs on the gate reference (margin 113 to 130 mV) took 4.48 to 4.07 mV;
 narrower element devices with more current gave 4.34 mV; twice the element current gave 3.75 mV at ff
-but 2.6 mV at tt (from 0.56 mV), so it was reverted. The cause at 70 C is not yet found. Open.
+but 2.6 mV at tt (from 0.56 mV), so it was reverted. The cause at 70 C is not yet found.
+
+After the 20/0.5 change (see 'Trim runs abort at ss in 7 of 40 samples') the row reads 4.20 mV at ff
+(-3.67 at 20 nA, -4.20 at 500 nA). Three more attempts, each with `signoff sim ... amp_loop --corner C`
+on a copy of the tree:
+a wider margin on the gate reference (its middle-node follower and level device 8/2 instead of 4/4)
+gave 4.40 mV at ff and 3.17 mV at tt, worse at both; a copy with the element's source and drain
+junctions shrunk to nearly nothing (not buildable, to find the cause) moved 20 nA from -3.55 to -1.68 mV
+but left 500 nA at -3.90 mV, so the junctions at 70 C explain part of the 20 nA figure only; a 2 x 2 um
+capacitor from the gates to the middle node, so that the gates follow it at 10 kHz, gave 4.17 mV.
+
+The figure is also not converged in time step. The 500 nA pair at ff, run on a copy of the bench with
+gear and a smaller maximum step, gave -4.20 mV at 1 us (the bench's step), -2.75 mV at 0.2 us, -3.44 mV
+at 0.2 us with reltol 1e-4, -3.08 mV at 0.1 us and -6.58 mV at 1 us with reltol 1e-4; at tt -1.78,
+-0.72 and -1.12 mV at 1, 0.2 and 0.1 us. At steps of 0.2 us and below the figure scatters by about
+0.4 mV, and the ff figure stays near 3 mV, so a smaller step alone would not close the row, and the
+bench keeps its 1 us step, which reads high at both corners.
+
+Diagnostic copies of the ff 500 nA pair at the 1 us step (none is a design change): with the LO stopped
+(no sampler kicks) -4.24 mV; without the gate reference's output and VREF inputs -4.07 mV; with the
+element's gates driven by an ideal source at the middle node minus 0.234 V -6.19 mV; with its well driven
+by an ideal copy of the middle node -4.01 mV; with abstol 1e-15 and 1e-17 instead of 1e-12 -6.21 and
+-3.99 mV. So neither the kicks, the gate reference's clamp inputs, nor the gate's or the well's tracking
+sets the figure, and the figure moves by 1 to 2 mV with the solver's tolerances alone. Open.
 
 ## Transient with the LO ran without end
 The trapezoidal method rang on the LO edges in amp_loop, so 3 ms took minutes. amp_loop's transient
@@ -120,10 +143,12 @@ D lines into subcircuit calls. spice/well_diode.spice wraps the kit's ngspice mo
 loaded through the configuration's include list.
 
 ## amp_recovery aborts at ss
-Every light step at ss ends in "timestep too small" right after the step, also at ss with 27 C or with
-1.8 V, while tt at 1.62 V runs. A scratch run passed with an ideal sink on the gate node or with gmin of
-1e-12, neither of which the project uses. The pA gate node, as its sink turns off with the output
-railed, is the likely cause. Open.
+Every light step at ss ended in "timestep too small" right after the step, also at ss with 27 C or with
+1.8 V, while tt at 1.62 V ran. A scratch run passed with an ideal sink on the gate node or with gmin of
+1e-12, neither of which the project uses. The cause was the kit's 20/0.42 bins (see 'Trim runs abort at ss
+in 7 of 40 samples'):
+with the element's long devices at 20/0.5, `signoff sim signoff/pewphasepixel.toml amp_recovery
+--corner ss` completes, with recoveries of 33.4 to 44.0 ms.
 
 ## Missing symbol still built
 A leaf that placed offset_dac.sym by a bare name netlisted as "IS MISSING" and make still succeeded,
@@ -145,13 +170,32 @@ In the startup bench, `let vbp = ...` shadowed the node voltage v(VBP) and ngspi
 "indexing a scalar". The bench uses the scalar directly.
 
 ## Trim runs abort at ss in 7 of 40 samples
-With the new feedback element, 7 of the 40 mismatch samples of the trim bench at ss stop with "timestep
-too small", at the release of the four LO phases (5 us), at the first LO edge (6 us) or at a later PHI1I
-edge (506 us). The node named is the element's gate node, the OTA's tail or fold node, or VREF. The other
-33 samples ran and every one trimmed both outputs within 2 mV (`.ci/run`, whole sign-off). Three attempts,
-each on samples 1 to 13 at ss (`signoff sim ... trim --corner ss --samples 13`), where samples 11 and 13
-abort: the default method, gear, and itl4 of 100. All three kept the same two aborts. The run does not
-yet give the yield a figure. Open.
+With the new feedback element, 7 of the 40 mismatch samples of the trim bench at ss stopped with
+"timestep too small", at the release of the four LO phases (5 us), at the first LO edge (6 us) or at a
+later PHI1I edge (506 us). The node named was the element's gate node, the OTA's tail or fold node, or
+VREF. The other 33 samples ran and every one trimmed both outputs within 2 mV (`.ci/run`, whole
+sign-off). Three attempts on the simulator's side, each on samples 1 to 13 at ss (`signoff sim ... trim
+--corner ss --samples 13`), where samples 11 and 13 abort: the default method, gear, and itl4 of 100 all
+kept the same two aborts. Further trials on copies of the failing runs: a tighter abstol (1e-14 and
+1e-15), a wider element and replica (4/1 and 8/1), an lvt element and replica (their gates sat within 4 mV
+of the middle node at tt, where a diode-connected replica no longer sets the current, and the
+high-pass corner rose to 1.6 kHz), and capacitors on the
+gate or the well; none held both samples.
+
+Cause: the element's pA sources and sinks were 20/0.42 devices, and the kit's 20/0.42 bins of both
+nfet_01v8 and pfet_01v8 have a negative channel-length modulation parameter (Pclm of -0.0043 and
+-0.0010) at ss, and at ss only. The kit's parameter check reports it; the sign-off's runs skip that
+check. A negative Pclm gives a negative output conductance, so the replica's sink at the gate node
+(30 to 100 mV of Vds at ss) made the Newton iteration fail at a kick. Every device geometry in the
+design was put through the kit's parameter check at tt, ss and ff, and only these two failed.
+
+Fix: the long devices of the element and of its pA reference are 20/0.5, in the same bins with a
+positive Pclm, and the reference has 14 p diodes instead of 10. All 40 samples at ss then ran and
+trimmed both outputs within 2 mV, worst 1.34 mV (`signoff sim signoff/pewphasepixel.toml trim
+--corner ss --samples 40 -j 5`, with the balance capacitor still at 2 x 2.47 um). The same change moved
+the high-pass corner to 48, 38 and 68 Hz at tt, ss and ff, and the middle node's share at ss to 51.2%,
+so the output-side balance capacitor went to 2 x 2.42 um (49.4, 50.8 and 49.5%). With it the whole
+sign-off run gives trim_yield 1 over the 40 samples, the worst output 1.34 mV from VREF.
 
 ## noise bench after the new feedback element
 At ss the noise bench's operating point converged only by ngspice's transient fallback, so its stretch
