@@ -122,8 +122,8 @@ capacitor from the gates to the middle node, so that the gates follow it at 10 k
 The figure is also not converged in time step. The 500 nA pair at ff, run on a copy of the bench with
 gear and a smaller maximum step, gave -4.20 mV at 1 us (the bench's step), -2.75 mV at 0.2 us, -3.44 mV
 at 0.2 us with reltol 1e-4, -3.08 mV at 0.1 us and -6.58 mV at 1 us with reltol 1e-4; at tt -1.78,
--0.72 and -1.12 mV at 1, 0.2 and 0.1 us. At steps of 0.2 us and below the figure scatters by about
-0.4 mV, and the ff figure stays near 3 mV, so a smaller step alone would not close the row, and the
+-0.72 and -1.12 mV at 1, 0.2 and 0.1 us. At steps of 0.2 us and below the ff figure scatters by about
+0.7 mV, and the ff figure stays near 3 mV, so a smaller step alone would not close the row, and the
 bench keeps its 1 us step, which reads high at both corners.
 
 Diagnostic copies of the ff 500 nA pair at the 1 us step (none is a design change): with the LO stopped
@@ -199,6 +199,9 @@ sign-off run gives trim_yield 1 over the 40 samples, the worst output 1.34 mV fr
 
 ## noise bench after the new feedback element
 At ss the noise bench's operating point converged only by ngspice's transient fallback, so its stretch
-row depth_noise has no figure there. At tt and ff it reads 1.7e-5 and 5.6e-5 %, about 400 times below
+row depth_noise had no figure there. At tt and ff it read 1.7e-5 and 5.6e-5 %, about 400 times below
 the first element's 0.0073 % and below the photodiode's shot noise alone (about 0.0075 %), so the
-estimate is not trusted until the bench is reworked with the shot-noise and kT/C terms. Open.
+estimate is not trusted until the bench is reworked with the shot-noise and kT/C terms. Since the
+20/0.5 change the bench gives a figure at every corner, 1.8e-5, 1.2e-5 and 5.4e-5 % at tt, ss and ff
+(whole sign-off run), but the second operating point (of the ac and noise runs) still converges only
+after gmin and source stepping fail, at all three corners. Open.
