@@ -8,6 +8,10 @@ ipd PD 0 dc {idc}
 * trim timing: the LO starts at 6 us, the trim after 60 cycles, readings 0.5 us before PHI1I rises
 * Starting at cycle 60 rather than 200 holds the sign-off's CPU budget. About 0.3 mV of the C1/C2
 * start-up is still settling then (drift_before_10cycle_mv), inside the trim's 2 mV.
+* The run starts from the DC operating point, where the amplifier and every pA node of the
+* feedback element already sit where they settle, so it stands in for a user who waits the
+* datasheet's time after power-up or a light change. Those waits come from the power-up and
+* light-step runs of make crossings, which this bench does not repeat.
 .param cycles_before=60
 .param tstart={6u + cycles_before*period + 1u}
 .param tclock={tstart - 20u}
