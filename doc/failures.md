@@ -205,3 +205,19 @@ estimate is not trusted until the bench is reworked with the shot-noise and kT/C
 20/0.5 change the bench gives a figure at every corner, 1.8e-5, 1.2e-5 and 5.4e-5 % at tt, ss and ff
 (whole sign-off run), but the second operating point (of the ac and noise runs) still converges only
 after gmin and source stepping fail, at all three corners. Open.
+
+Cause, found since: .noise does not converge on any circuit that holds the feedback element, while
+.op and .ac on the same circuit do. The noise run's own transfer from the photodiode to vamp came out
+at 1.1e-4 V per unit of depth against 2.4 V from .ac, so its fallback start had left the amplifier
+at a rail and the figure was the noise of a dead stage. A nodeset of every node from .op, a larger
+iteration limit, other gmin stepping, a larger gmin and a 1 s transient start (ngspice's optran,
+with the LO held) all ended the same way. The amplifier alone (the amp_recovery fixture) fails too,
+the OTA alone and the photoreceptor alone converge.
+
+Fix: the bench takes the front end apart. The photoreceptor sits on its photodiode and Cin, and the
+OTA on its amplifier load in the ota bench's open loop, and each gives its density at 10 kHz and its
+total over its band from .noise. The amplifier's closed loop is taken from its capacitor ratio. The
+bench adds the photodiode's shot noise, the sampler's folding of the whole band and the kT/C of C1
+and C2, and prints each term. It reads 0.0286, 0.0295 and 0.0288 % at tt, ss and ff with folding
+(0.0077 to 0.0080 % without), where the OTA's folded wideband noise is the largest term
+(`signoff sim signoff/pewphasepixel.toml noise --corner C`).
