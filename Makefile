@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all rtl xschem pytest signoff test typical clean
+.PHONY: all rtl xschem layout pytest signoff test typical clean
 
-all: rtl xschem
+all: rtl xschem layout
 
 # leaf netlists from xschem, each a .subckt with the schematic's port order
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -34,7 +34,7 @@ pytest: xschem
 	python3 -m pytest -q tests
 
 # the whole sign-off, each configuration, then the open items
-signoff: rtl xschem
+signoff: rtl xschem layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -46,3 +46,10 @@ typical:
 
 clean:
 	rm -rf build
+
+# demodulator core layout, and its LVS schematic without the estimated wire loads
+layout: xschem
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/demod_core.tcl </dev/null
+	grep -hiv '^c[pw]' spice/demod_core.spice build/xschem/sample_switch.spice build/xschem/buffer.spice \
+	  build/xschem/offset_dac.spice > build/layout/demod_core.spice

@@ -1,4 +1,5 @@
 * demodulator core: C1/C2 samplers and output buffers for I and Q
+* Drawn by layout/demod_core.tcl; its wiring comes from the extraction, so no wire loads here.
 .subckt demod_core VDD VSS VAMP PHI1I PHI1IB PHI2I PHI2IB PHI1Q PHI1QB PHI2Q PHI2QB OUTI OUTQ
 + VBN VBP VCN VCP DI4 DI3 DI2 DI1 DI0 DQ4 DQ3 DQ2 DQ1 DQ0
 
@@ -7,7 +8,7 @@ xs1i VAMP c1i PHI1I PHI1IB VDD VSS sample_switch
 xs2i c1i c2i PHI2I PHI2IB VDD VSS sample_switch
 * C1: one 4 x 4 um unit, about 34 fF
 xc1i c1i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* C2: 32 units, so a = 1/33 and 5% settling near 97 cycles
+* C2: 32 units; with the drawn wiring a is about 1/25, 5% in about 73 cycles
 xc2i0 c2i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2i1 c2i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2i2 c2i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -40,9 +41,6 @@ xc2i28 c2i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2i29 c2i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2i30 c2i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2i31 c2i VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* bottom plate and wiring, estimated
-cp1i c1i VSS 5f
-cp2i c2i VSS 30f
 xbufi VDD VSS c2i OUTI VBN VBP VCN VCP DI4 DI3 DI2 DI1 DI0 buffer
 
 * q channel sampler
@@ -50,7 +48,7 @@ xs1q VAMP c1q PHI1Q PHI1QB VDD VSS sample_switch
 xs2q c1q c2q PHI2Q PHI2QB VDD VSS sample_switch
 * C1: one 4 x 4 um unit, about 34 fF
 xc1q c1q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* C2: 32 units, so a = 1/33 and 5% settling near 97 cycles
+* C2: 32 units; with the drawn wiring a is about 1/25, 5% in about 73 cycles
 xc2q0 c2q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2q1 c2q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2q2 c2q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -83,8 +81,5 @@ xc2q28 c2q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2q29 c2q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2q30 c2q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2q31 c2q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* bottom plate and wiring, estimated
-cp1q c1q VSS 5f
-cp2q c2q VSS 30f
 xbufq VDD VSS c2q OUTQ VBN VBP VCN VCP DQ4 DQ3 DQ2 DQ1 DQ0 buffer
 .ends
