@@ -221,3 +221,18 @@ bench adds the photodiode's shot noise, the sampler's folding of the whole band 
 and C2, and prints each term. It reads 0.0286, 0.0295 and 0.0288 % at tt, ss and ff with folding
 (0.0077 to 0.0080 % without), where the OTA's folded wideband noise is the largest term
 (`signoff sim signoff/pewphasepixel.toml noise --corner C`).
+
+## Supply current set by a metastable latch
+With the core extracted the channel's supply current at tt fell from 14.86 to 11.47 uA, although the
+core itself drew 6.79 uA in both runs. Meters on every block of the top showed the difference in the
+comparator (1.65 uA) and the kit inverters (1.66 uA). The comparator's output SR latch has no reset,
+and with the StrongARM held in reset both its inputs hold, so the operating point had left it at its
+metastable middle (the held node at 0.80 V), where the latch and the inverters behind it drew crowbar
+current until numerical noise tipped it, which the extracted run did within the 306 us and the
+schematic run did not. The same start drew 134 uA at ff with high passives and 33.7 uA at ff, 1.62 V
+in the crossings.
+
+Fix: the benches with the trim idle start the latch resolved (an .ic on its two nodes, which holds
+them only through the operating point), as any real power-up leaves it. The supply then reads 11.47
+uA at tt on the schematic and on the extracted core, and 10.93 uA at ff with high passives
+(`signoff sim signoff/pewphasepixel.toml supply --corner tt`).
