@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(CONFIGS))
 
-.PHONY: all rtl xschem layout pytest signoff test typical clean
+.PHONY: all rtl xschem layout pytest signoff test typical crossings clean
 
 all: rtl xschem layout
 
@@ -43,6 +43,10 @@ test: pytest signoff
 # the channel at typical: I, Q and magnitude
 typical:
 	$(SIGNOFF) sim signoff/pewphasepixel.toml magnitude --corner tt
+
+# crossings of the ranges, power-up and light steps, outside CI; doc/crossings.md records them
+crossings: rtl xschem layout
+	bash scripts/crossings.sh
 
 clean:
 	rm -rf build

@@ -38,14 +38,14 @@ xc1q c1q 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * run temperature, read out at the operating point for kT
 btemp temp_c 0 v=temper
 
-* demodulator: C1 one 4 x 4 um unit, C2 32 units, so a = 1/33 and 80 Hz of noise bandwidth
-.param c1=34f c2=1.09p sharing=0.0303 bandwidth=80 fsample=10k
+* demodulator: C1 one 4 x 4 um unit and C2 32 units, read in 80 Hz of noise bandwidth
+* The drawn core's a of about 1/25 gives it 102 Hz, so its noise is about 13% above these figures.
+.param c1=34f c2=1.09p bandwidth=80 fsample=10k
 * noise gain of the OTA referred to PD: (Cin + Cf with the element's balance units) over Cin
 .param otagain=1.03
 .csparam idc={idc}
 .csparam c1={c1}
 .csparam c2={c2}
-.csparam sharing={sharing}
 .csparam bandwidth={bandwidth}
 .csparam fsample={fsample}
 .csparam otagain={otagain}
@@ -90,8 +90,9 @@ let photoreceptor = 100*$pr_density*sqrt(bandwidth)/gain
 let amplifier = 100*$ota_density*otagain*sqrt(bandwidth)/gain
 
 * The sampler folds the whole band of vamp into the demodulator's band: each sample carries
-* the total variance, which the C1/C2 recursion passes with a weight of a/(2 - a).
-let fold = sharing/(2 - sharing)
+* the total variance, which the C1/C2 recursion passes with a weight of a/(2 - a), that is twice
+* the noise bandwidth over the sampling rate.
+let fold = 2*bandwidth/fsample
 let photoreceptor_sampled = 100*$pr_total*sqrt(fold)/gain
 let amplifier_sampled = 100*$ota_total*otagain*sqrt(fold)/gain
 

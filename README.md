@@ -25,11 +25,13 @@ railed output turns the element fully on.
 |---|---|
 | xschem/ | leaf cells as xschem schematics, netlisted by `make xschem` into build/xschem/ |
 | spice/ | amplifier, demodulator core and top as SPICE subcircuits, and the n-well diode wrapper |
+| layout/ | demod_core.tcl, the Magic script that draws the demodulator core (`make layout` writes build/layout/) |
 | rtl/ | trim_sar, the trim logic in SystemVerilog |
 | benches/ | one ngspice deck per bench, and the readers of their run logs |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of our own measurement code and netlists, their cases, and the planted fault |
-| doc/ | design review table, design failures, xschem netgen comparison |
+| signoff/ | the channel's sign-off configuration, the drawn core's own (demod_core.toml), the copy of the locked limits and the pending list |
+| scripts/ | the layout picture and the crossings runs |
+| tests/ | tests of our own measurement code and netlists, their cases, and the planted faults |
+| doc/ | design review table, design failures, crossings, xschem netgen comparison, the layout picture |
 
 ## Results
 
@@ -73,14 +75,15 @@ findings and their runs in doc/design_review.rst, and everything not yet met or 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice, Icarus Verilog, Yosys
-and xschem, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and
+The project needs `signoff`, the sign-off command of this machine, with ngspice, Icarus Verilog, Yosys,
+xschem, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending
 with its reason, so the channel is not yet signed off.
 
 ## Commands
 
-    make            # trim logic for Icarus and Yosys, leaf netlists from xschem
+    make            # trim logic for Icarus and Yosys, leaf netlists from xschem, the core's layout
+    make crossings  # the crossings of the ranges, power-up and light steps (outside CI, about an hour)
     make typical    # the channel at typical: I, Q and magnitude
     make test       # the tests: pytest, then signoff run on each configuration, then the pending list
 
