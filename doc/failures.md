@@ -236,3 +236,12 @@ Fix: the benches with the trim idle start the latch resolved (an .ic on its two 
 them only through the operating point), as any real power-up leaves it. The supply then reads 11.47
 uA at tt on the schematic and on the extracted core, and 10.93 uA at ff with high passives
 (`signoff sim signoff/pewphasepixel.toml supply --corner tt`).
+
+## Signal offset with the drawn core
+With the channel benches on the core's extraction, amp_loop's signal offset rose from 1.78, 1.76 and
+4.20 mV to 3.17, 1.58 and 6.65 mV at tt, ss and ff (whole sign-off run), so the project's row is now
+missed at tt as well. The extraction puts 13.4 fF on C1's node against the 5 fF estimate, and 23.6 fF
+between the C2 nodes of I and Q, so each PHI1 edge draws a larger kick from vamp, which the feedback
+element rectifies as before (design review R11). The core's own bench shows the same extraction
+costs 2 to 4% of sampling gain and moves a from 1/31 to 1/25. Not fixed. A smaller C1 node (C1 one
+row nearer the switches) and a follower in front of the samplers are the next steps to try.
