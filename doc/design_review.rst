@@ -72,7 +72,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The element conducts more on positive swings, so the ripple and the sampler's kicks rectify into about -13 mV of output shift that slows settling and that a DC-light trim cannot see.
      - high
      - An odd-symmetric element with its well and gates following its middle node, the middle node balanced by capacitance.
-     - amp_loop's transient part prints signal_offset_20n_mv and signal_offset_500n_mv with the real sampler load; the project's row signal_offset holds it to 3 mV at every corner. signal_offset_mv 1.78 (tt) and 1.76 (ss) met; 4.20 mV at ff missed after six attempts, and the figure moves by 1 to 2 mV with the solver's step and tolerances (pending, doc/failures.md).
+     - amp_loop's transient part prints signal_offset_20n_mv and signal_offset_500n_mv with the real sampler load; the project's row signal_offset holds it to 3 mV at every corner. On the schematic core signal_offset_mv read 1.78 (tt) and 1.76 (ss), met, and 4.20 mV at ff, missed after six attempts; the figure moves by 1 to 2 mV with the solver's step and tolerances. On the extracted core it reads 3.17, 1.58 and 6.65 mV at tt, ss and ff, missed at tt and ff, because C1's node as drawn draws a larger kick (whole sign-off run; pending, doc/failures.md).
    * - R12
      - Comparator offset 8.17 mV sigma, dominated by its minimum-size reset devices, and a search window that clipped two samples.
      - high
@@ -92,17 +92,17 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - No bench measures the magnitude with the extracted core, and 8 fF from vamp to C1 would cut 43 mV to 28 mV unseen.
      - high
      - The drawn core's extracted netlist in every channel bench; vamp and the LO lines kept off the held nodes.
-     - Not built yet: the core is not drawn (pending core_layout).
+     - layout/demod_core.tcl draws the core; vamp runs between two grounded shields and each C2 strap crosses the S2 gate lines over a VSS shield. The extraction puts 0.63 fF between vamp and C1's node of I. ``signoff run signoff/demod_core.toml`` ends in SIGNOFF PASS (DRC, LVS, sampling gain 0.977, 0.961 and 0.979 at tt, ss and ff). The channel's magnitude, dc_independence and settling run on the extracted core (signoff's table still says "on the schematic", because the rest of the channel is not drawn): magnitude 49.79, 46.00 and 57.69 mV, dc_independence -1.90, -1.75 and -1.50 dB at tt, ss and ff (whole sign-off run).
    * - R16
      - The wait before a trim or a valid reading is undefined, and a trim started early ends at a wrong code.
      - medium
      - The datasheet states the waits after power-up and after a light change, from runs at the slowest corner.
-     - Not built yet: the power-up and light-step runs outside CI (pending crossings). The trim bench starts from the operating point with all phases high and waits 60 LO cycles; it prints drift_before_10cycle_mv to show the output had settled.
+     - make crossings runs the whole channel through a power-up from a supply ramp and light steps at ss, 0 C and at ff with high passives (the crossing with the lowest high-pass corner, 38.2 Hz), against a bound of 100 ms for OUTI and OUTQ to stay within 1 mV (doc/crossings.md, schematic core). Slowest 53.9 ms after power-up at ss and 54.3 ms after 500 to 20 nA at ff with high passives; all eight runs met the bound. The datasheet will state 100 ms. The trim bench starts from the settled operating point and says so in its deck; it prints drift_before_10cycle_mv.
    * - R17
      - The depth-noise estimate leaves out the photodiode's shot noise and the sampled kT/C terms.
      - low
      - Add both terms to the .noise estimate and print each.
-     - Not built yet (pending noise_terms); noise still prints the .noise figure alone.
+     - noise prints the photodiode's shot noise, the photoreceptor and the OTA at 10 kHz and folded over their whole band by the sampler, the kT/C of C1 and C2, and both totals, as an estimate from .noise. The front end is split into the photoreceptor on its Cin and the OTA on its amplifier load, because .noise finds no operating point with the feedback element in the circuit (doc/failures.md). Depth noise 0.0286, 0.0295 and 0.0288 % at tt, ss and ff with folding, 0.0077 to 0.0080 % without; shot noise 0.0036 %, kT/C 0.0020 to 0.0022 % (`signoff sim signoff/pewphasepixel.toml noise --corner C`). The kT/C term takes C1, C2 and a from the drawn sizes, not from the extraction.
    * - R18
      - ngspice ignores case, so the top's buffered nets phi1i, selq, swap, sample and strobe were its ports, and each input was a latch; the ss magnitude run aborted.
      - high
@@ -117,22 +117,22 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - Capacitor-coupled gates held the amplifier at a rail for 5 to 20 ms after a -206 mV step.
      - high
      - Gates follow the middle node only within a clamp of about 150 mV around the replica's level.
-     - amp_recovery steps the light both ways at ss, 0 C (the corner with the lowest high-pass corner, 38 Hz) and at tt and ff (`signoff sim ... amp_recovery --corner C`). Recovery to within 1 mV after the 20 to 500 nA step: 22.5 ms at tt, 33.4 ms at ss, 24.5 ms at ff. The stated bound and the datasheet's waits come with the crossings (pending crossings).
+     - amp_recovery steps the light both ways at ss, 0 C (the corner with the lowest high-pass corner, 38 Hz) and at tt and ff (`signoff sim ... amp_recovery --corner C`). Recovery to within 1 mV after the 20 to 500 nA step: 22.5 ms at tt, 33.4 ms at ss, 24.5 ms at ff. The whole channel's OUTI and OUTQ recover within 33.1 to 33.5 ms after 20 to 500 nA at ss and at ff with high passives, against the 100 ms bound (make crossings, doc/crossings.md).
    * - R21
      - A smaller C1 against fixed parasitics raises a to about 1/20 and breaks the 60-cycle floor.
      - high
      - C1 stays one 4 x 4 um unit.
-     - settling at every corner. settling 77, 78 and 77 cycles at tt, ss and ff (whole sign-off run).
+     - settling at every corner, on the extracted core. C1's node carries 13.4 fF as drawn, so a is about 1/25 and settling reads 69, 85 and 64 cycles at tt, ss and ff (whole sign-off run); the core alone gives 73, 75 and 71 cycles (``signoff run signoff/demod_core.toml``).
    * - R22
      - The model cannot see the extracted core's coupling, so model_agreement fails while magnitude passes.
      - medium
      - The model takes its sampling gain and a from a run of the drawn core.
-     - Not built yet: the model and the drawn core (pending model, core_layout).
+     - The drawn core's bench (core) prints the sampling gain and a of I and Q with a sine at vamp, ready for the model to read. The model is not built yet (pending model).
    * - R23
      - At the low rail a following element stays at its saturation current, holding OUT at VSS for about 175 ms after a 25-fold light drop.
      - high
      - The gates are also held no higher than about 50 mV above OUT minus the replica's gate drive.
-     - amp_recovery after light decreases of 2 and 25 times. Recovery to within 1 mV after 500 to 20 nA: 32.1 ms at tt, 44.0 ms at ss, 30.5 ms at ff; after 40 to 20 nA: 31.9, 41.8 and 29.4 ms. No bound is stated yet (pending crossings).
+     - amp_recovery after light decreases of 2 and 25 times. Recovery to within 1 mV after 500 to 20 nA: 32.1 ms at tt, 44.0 ms at ss, 30.5 ms at ff; after 40 to 20 nA: 31.9, 41.8 and 29.4 ms. The whole channel's OUTI and OUTQ recover within 48.3 and 54.3 ms after 500 to 20 nA and 46.3 and 53.2 ms after 40 to 20 nA at ss and at ff with high passives, against the 100 ms bound (make crossings, doc/crossings.md).
    * - R24
      - Equal capacitance to each terminal leaves the middle node at 45% of the output swing, because of its own capacitance to ground.
      - high
@@ -147,9 +147,9 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The replica spreads the corner 3.4 times from tt to ff, so a tt corner near 150 Hz leaves the range.
      - medium
      - A tt corner near 59 Hz or below, or a replica with less spread.
-     - amp_loop prints hp_corner_hz at every corner. The corner spreads from 38.4 Hz (ss) to 68.3 Hz (ff), inside 2 to 200 Hz; the crossings are not yet run.
+     - amp_loop prints hp_corner_hz at every corner. The corner spreads from 38.4 Hz (ss) to 68.3 Hz (ff), inside 2 to 200 Hz; at the crossings it reads 38.2 to 67.4 Hz (ff with high passives and ss with low passives, make crossings).
    * - R27
      - The recovery runs sat at a faster corner than the slowest, and a 1/1 well follower leaves saturation at ss, 0 C above 0.65 V.
      - medium
      - Recovery runs at ss, 0 C and at the lowest-corner corner; the follower kept in saturation over the middle node's range.
-     - amp_recovery at ss, tt and ff; ss has the lowest high-pass corner (38 Hz) and the longest recovery, 44.0 ms. At ss the well follower stays in saturation (100 mV of Vds) for a middle node from 0.23 to 0.99 V (amp_loop follower_low_v and follower_high_v).
+     - amp_recovery at ss, tt and ff; ss has the lowest high-pass corner (38 Hz) and the longest recovery, 44.0 ms. At ss the well follower stays in saturation (100 mV of Vds) for a middle node from 0.23 to 0.99 V (amp_loop follower_low_v and follower_high_v). The recovery runs of make crossings sit at ss and at ff with high passives, the lowest corner. During a 20 to 500 nA step the output goes to the rail and the middle node to 1.54 V at ss (1.96 V at ff with high passives), past the follower's range, so its source device loses its Vds for a while; the channel still recovers in 33.5 ms. Still open: the follower out of saturation during large steps (pending crossings).
