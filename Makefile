@@ -34,8 +34,19 @@ pytest: xschem
 	python3 -m pytest -q tests
 
 # the whole sign-off, each configuration, then the open items
+# The configurations run side by side, so the drawn core's DRC and bench overlap the channel's
+# long runs; each report is printed whole once all have ended.
 signoff: rtl xschem layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
