@@ -35,43 +35,52 @@ railed output turns the element fully on.
 
 ## Results
 
-All figures below are from the schematic (xschem leaves and SPICE upper levels, kit models); the
-demodulator core is not drawn yet. They come from one whole `signoff run signoff/pewphasepixel.toml`
-of this tree (its spec/table.md and the benches' logs), the run that `.ci/run` repeats, unless a row
-says otherwise.
+The demodulator core is drawn (layout/demod_core.tcl, picture in doc/demod_core_layout.png) and every
+channel bench simulates its extraction; the other blocks are schematics (xschem leaves and SPICE upper
+levels, kit models). signoff's table labels the channel's rows "on the schematic", because not every
+block of the channel has a layout, while its notes list every cell that was simulated from a netlist
+and demod_core is not among them. The channel's figures come from one whole `signoff run
+signoff/pewphasepixel.toml` of this tree (its spec/table.md and the benches' logs), the run that `.ci/run`
+repeats, unless a row says otherwise.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 51.80 | 47.29 | 58.56 | met |
-| dc_independence (dB, 20 against 500 nA) | within 3 | -1.73 | -1.79 | -1.64 | met |
-| settling (cycles to 5%) | 60 to 130 | 77 | 78 | 77 | met |
-| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 1 (40 of 40) | | met |
-| offset_before_trim (sigma, stretch) | reported | | 5.93 mV | | measured |
-| comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | met |
-| ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | met |
-| amplifier_phase_margin (deg) | at least 50 | 106.3 | 107.7 | 101.8 | met |
-| buffer_phase_margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | met |
-| bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | met |
-| supply_current (uA, trim idle) | at most 30 | 14.86 | | | met |
-| signal_offset (mV, project row) | at most 3 | 1.78 | 1.76 | 4.20 (missed) | pending at ff |
-| dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | met |
-| model_agreement, logic and flow rows | | | | | not built yet |
+| Row | Limit | tt | ss | ff | Netlist | Status |
+|---|---|---|---|---|---|---|
+| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 49.79 | 46.00 | 57.69 | core extracted | met |
+| dc_independence (dB, 20 against 500 nA) | within 3 | -1.90 | -1.75 | -1.50 | core extracted | met |
+| settling (cycles to 5%) | 60 to 130 | 69 | 85 | 64 | core extracted | met |
+| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 0.975 (39 of 40) | | core extracted | met |
+| offset_before_trim (sigma, stretch) | reported | | 7.20 mV | | core extracted | measured |
+| comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | schematic | met |
+| ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | met |
+| amplifier_phase_margin (deg) | at least 50 | 105.9 | 107.5 | 101.8 | schematic | met |
+| buffer_phase_margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | schematic buffer | met |
+| bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | met |
+| supply_current (uA, trim idle) | at most 30 | 11.47 | | | core extracted | met |
+| depth_noise (stretch, estimate from .noise) | at most 0.05% | 0.0286 | 0.0295 | 0.0288 | schematic front end | met |
+| signal_offset (mV, project row) | at most 3 | 3.17 | 1.58 | 6.65 | core extracted (as load) | missed at tt and ff, pending |
+| highpass_corner (Hz, project row) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | met |
+| dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | schematic | met |
+| model_agreement, logic and flow rows | | | | | | not built yet |
 
-Other figures of the same runs: the amplifier's high-pass corner is 48.1, 38.4 and 68.3 Hz at tt, ss
-and ff, its closed-loop gain 50.2, 49.8 and 49.1, and its middle node swings 49.4, 50.8 and 49.5% of the
-output (amp_loop). A stray current of 5 pA out of the element's well moves the DC output by less than
-0.02 mV at every corner. Every magnitude and settling reading moved by less than 0.04 mV over the 10
-cycles before it. After the trim the worst output of the 40 samples sat 1.34 mV from VREF, 75 us after
-TRIM_DONE. The signal_offset figure moves by 1 to 2 mV with the solver's step and tolerances
-(doc/failures.md). Outside the rows, amp_recovery (`signoff sim signoff/pewphasepixel.toml amp_recovery
---corner C`) brings the output back within 1 mV of its final value 22.5 to 32.1 ms after a light step at
-tt, 33.4 to 44.0 ms at ss and 24.5 to 30.5 ms at ff.
+The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in SIGNOFF PASS: DRC and
+LVS clean, its sampling gain 0.977, 0.961 and 0.979 (at least 0.9) and its settling 73, 75 and 71 cycles
+at tt, ss and ff, all on the extraction, and its planted fault (a C2 unit left off its net) caught by
+LVS. The highpass_corner row was added after that whole run; its figures are amp_loop's hp_corner_hz
+from the same run.
 
-The spec group of that run took 1580 s on 8 cores, with other simulations sharing the cores; on the
-previous tree a whole `.ci/run` took 23.1 minutes (158 CPU minutes), of which the spec group took
-1380 s. The longest benches are the magnitude runs, 10 to 11 minutes each, and the 40 trim samples at ss
-together take about 80 CPU minutes. The design failures met so far are in doc/failures.md, the review
-findings and their runs in doc/design_review.rst, and everything not yet met or built in signoff/pending.
+Drawing the core raised the signal offset, because C1's node as drawn carries 13.4 fF against the
+5 fF estimate (doc/failures.md). The noise estimate adds the photodiode's shot noise, the sampler's
+folding and kT/C to .noise runs of the photoreceptor and the OTA on their loads, because .noise finds
+no operating point with the feedback element in the circuit. After the trim one of the 40 samples (sample 27)
+sits 2.46 mV from VREF; the other 39 are within 1.99 mV. Outside CI, `make crossings` runs each block's bench at five
+crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, schematic core):
+every recovery met the 100 ms bound, the slowest 54.3 ms after a drop from 500 to 20 nA.
+
+The whole run above took 69 minutes with `-j 4` while the crossings shared the machine, about 255 CPU
+minutes for the channel and 27 for the core's bench (the core's extraction makes the channel runs about
+1.5 times slower than before). The longest benches are the 40 trim samples at ss and the magnitude
+runs. The design failures met so far are in doc/failures.md, the review findings and their runs in
+doc/design_review.rst, and everything not yet met or built in signoff/pending.
 
 ## Tools
 
