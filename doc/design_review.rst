@@ -102,7 +102,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The depth-noise estimate leaves out the photodiode's shot noise and the sampled kT/C terms.
      - low
      - Add both terms to the .noise estimate and print each.
-     - noise prints the photodiode's shot noise, the photoreceptor and the OTA at 10 kHz and folded over their whole band by the sampler, the kT/C of C1 and C2, and both totals, as an estimate from .noise. The front end is split into the photoreceptor on its Cin and the OTA on its amplifier load, because .noise finds no operating point with the feedback element in the circuit (doc/failures.md). Depth noise 0.0286, 0.0295 and 0.0288 % at tt, ss and ff with folding, 0.0077 to 0.0080 % without; shot noise 0.0036 %, kT/C 0.0020 to 0.0022 % (`signoff sim signoff/pewphasepixel.toml noise --corner C`). The kT/C term takes C1, C2 and a from the drawn sizes, not from the extraction.
+     - noise prints the photodiode's shot noise, the photoreceptor and the OTA at 10 kHz and folded over their whole band by the sampler, the kT/C of C1 and C2, and both totals, as an estimate from .noise. The front end is split into the photoreceptor on its Cin and the OTA on its amplifier load, because .noise finds no operating point with the feedback element in the circuit (doc/failures.md). Depth noise 0.0291, 0.0301 and 0.0294 % at tt, ss and ff with folding, 0.0077 to 0.0080 % without; shot noise 0.0036 %, kT/C about 0.0021 % (`signoff sim signoff/pewphasepixel.toml noise --corner C`). The kT/C term takes C1, C2 and a from the drawn sizes, not from the extraction.
    * - R18
      - ngspice ignores case, so the top's buffered nets phi1i, selq, swap, sample and strobe were its ports, and each input was a latch; the ss magnitude run aborted.
      - high

@@ -56,7 +56,7 @@ repeats, unless a row says otherwise.
 | buffer_phase_margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | schematic buffer | met |
 | bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | met |
 | supply_current (uA, trim idle) | at most 30 | 11.47 | | | core extracted | met |
-| depth_noise (stretch, estimate from .noise) | at most 0.05% | 0.0286 | 0.0295 | 0.0288 | schematic front end | met |
+| depth_noise (stretch, estimate from .noise) | at most 0.05% | 0.0291 | 0.0301 | 0.0294 | schematic front end | met |
 | signal_offset (mV, project row) | at most 3 | 3.17 | 1.58 | 6.65 | core extracted (as load) | missed at tt and ff, pending |
 | highpass_corner (Hz, project row) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | met |
 | dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | schematic | met |
@@ -65,8 +65,7 @@ repeats, unless a row says otherwise.
 The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in SIGNOFF PASS: DRC and
 LVS clean, its sampling gain 0.977, 0.961 and 0.979 (at least 0.9) and its settling 73, 75 and 71 cycles
 at tt, ss and ff, all on the extraction, and its planted fault (a C2 unit left off its net) caught by
-LVS. The highpass_corner row was added after that whole run; its figures are amp_loop's hp_corner_hz
-from the same run.
+LVS.
 
 Drawing the core raised the signal offset, because C1's node as drawn carries 13.4 fF against the
 5 fF estimate (doc/failures.md). The noise estimate adds the photodiode's shot noise, the sampler's
@@ -76,9 +75,11 @@ sits 2.46 mV from VREF; the other 39 are within 1.99 mV. Outside CI, `make cross
 crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, schematic core):
 every recovery met the 100 ms bound, the slowest 54.3 ms after a drop from 500 to 20 nA.
 
-The whole run above took 69 minutes with `-j 4` while the crossings shared the machine, about 255 CPU
-minutes for the channel and 27 for the core's bench (the core's extraction makes the channel runs about
-1.5 times slower than before). The longest benches are the 40 trim samples at ss and the magnitude
+`.ci/run` on a clean clone of this tree took 34.8 minutes on 8 cores, with both configurations run side
+by side: the channel's spec group took 2080 s and the core's configuration finished within the first
+10 minutes. That is over the 30 minutes aimed at, because the core's extraction makes the channel runs
+about 1.5 times slower than before (about 255 CPU minutes for the channel and 27 for the core's bench,
+read from a run that shared the machine). The longest benches are the 40 trim samples at ss and the magnitude
 runs. The design failures met so far are in doc/failures.md, the review findings and their runs in
 doc/design_review.rst, and everything not yet met or built in signoff/pending.
 
