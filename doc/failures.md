@@ -218,7 +218,7 @@ Fix: the bench takes the front end apart. The photoreceptor sits on its photodio
 OTA on its amplifier load in the ota bench's open loop, and each gives its density at 10 kHz and its
 total over its band from .noise. The amplifier's closed loop is taken from its capacitor ratio. The
 bench adds the photodiode's shot noise, the sampler's folding of the whole band and the kT/C of C1
-and C2, and prints each term. It reads 0.0286, 0.0295 and 0.0288 % at tt, ss and ff with folding
+and C2, and prints each term. It reads 0.0291, 0.0301 and 0.0294 % at tt, ss and ff with folding
 (0.0077 to 0.0080 % without), where the OTA's folded wideband noise is the largest term
 (`signoff sim signoff/pewphasepixel.toml noise --corner C`).
 
@@ -245,3 +245,11 @@ between the C2 nodes of I and Q, so each PHI1 edge draws a larger kick from vamp
 element rectifies as before (design review R11). The core's own bench shows the same extraction
 costs 2 to 4% of sampling gain and moves a from 1/31 to 1/25. Not fixed. A smaller C1 node (C1 one
 row nearer the switches) and a follower in front of the samplers are the next steps to try.
+
+## CI time with the extracted core
+With the core's extraction in every channel bench, `.ci/run` on a clean clone took 34.8 minutes on 8
+cores, against 26.0 minutes with the schematic core, and about 280 CPU minutes, over the 200 that keep a
+2-core machine under CI's 120-minute stop (design review R9). The extraction's coupling capacitors make
+each channel run about 1.5 times slower, and the 40 trim samples at ss and the three magnitude runs
+dominate. Not fixed yet. The plan's order is to let the magnitude bench carry the settling run's
+phases and to start the trim bench nearer its settled point, before anything is cut.
