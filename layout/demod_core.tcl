@@ -182,6 +182,30 @@ proc ::buffer_layout::strap {pad y1rail y2rail} {
     }
 }
 
+# one row of devices: each source and drain either onto the row's rail or up a stub to its net's
+# track, each gate to its track; the stubs' x positions are kept to size the tracks later
+proc ::buffer_layout::device_row {row x yd face rail rail_y1 rail_y2 sd_channel sd_tracks gate_channel gate_tracks} {
+    upvar track_span track_span
+    foreach {name type w l nets} $row {
+        set x [expr {$x + $l / 2.0 + 0.26}]
+        set pads [mos x$name $type $w $l $x $yd $face]
+        lassign $nets left g right
+        foreach pad [lrange $pads 0 1] net [list $left $right] {
+            if {$net eq $rail} {
+                strap $pad $rail_y1 $rail_y2
+            } else {
+                stub $pad [dict get $sd_tracks $net]
+                dict lappend track_span $sd_channel:$net [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
+            }
+        }
+        set gpad [lindex $pads 2]
+        stub $gpad [dict get $gate_tracks $g]
+        dict lappend track_span $gate_channel:$g [expr {([lindex $gpad 0] + [lindex $gpad 2]) / 2.0}]
+        set x [expr {$x + $l / 2.0 + 0.26 + 0.8}]
+    }
+    return $x
+}
+
 proc ::buffer_layout::port_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box_um $x1 $y1 $x2 $y2
@@ -239,25 +263,7 @@ proc draw_buffer {} {
     set y_t3 21.1
     set c5 [dict create INP $y_inp OUT $y_outg VBP $y_vbp]
 
-    set x $x0
-    foreach {name type w l nets} $row4 {
-        set x [expr {$x + $l / 2.0 + 0.26}]
-        set pads [${ns}::mos x$name $type $w $l $x $yd4 bottom]
-        lassign $nets left g right
-        foreach pad [lrange $pads 0 1] net [list $left $right] {
-            if {$net eq "VDD"} {
-                ${ns}::strap $pad $y_t4 [expr {$y_t4 + 0.3}]
-            } else {
-                ${ns}::stub $pad [dict get $c4 $net]
-                dict lappend track_span C4:$net [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
-            }
-        }
-        set gpad [lindex $pads 2]
-        ${ns}::stub $gpad [dict get $c5 $g]
-        dict lappend track_span C5:$g [expr {([lindex $gpad 0] + [lindex $gpad 2]) / 2.0}]
-        set x [expr {$x + $l / 2.0 + 0.26 + 0.8}]
-    }
-    set x_end4 $x
+    set x_end4 [${ns}::device_row $row4 $x0 $yd4 bottom VDD $y_t4 [expr {$y_t4 + 0.3}] C4 $c4 C5 $c5]
 
     # R3: inverter nfets, DAC reference, first stage mirror, second stage driver
     set c3 [dict create n2 22.3 OUT 23.0 pbias 23.7 n1 24.4 b0 25.1 b1 25.8 b2 26.5 b3 27.2 b4 27.9]
@@ -279,25 +285,7 @@ proc draw_buffer {} {
     set c2_high [dict create n2 40.3 s0 41.0 n1 41.7 s1 42.4 s2 43.1 s3 43.8 s4 44.5 \
         b0 45.2 b1 45.9 b2 46.6 b3 47.3 b4 48.0 pbias 48.7 VDD 49.4]
 
-    set x $x0
-    foreach {name type w l nets} $row3 {
-        set x [expr {$x + $l / 2.0 + 0.26}]
-        set pads [${ns}::mos x$name $type $w $l $x $yd3 top]
-        lassign $nets left g right
-        foreach pad [lrange $pads 0 1] net [list $left $right] {
-            if {$net eq "VSS"} {
-                ${ns}::strap $pad [expr {$y_t3 + 0.28}] [expr {$y_t3 + 0.58}]
-            } else {
-                ${ns}::stub $pad [dict get $c3 $net]
-                dict lappend track_span C3:$net [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
-            }
-        }
-        set gpad [lindex $pads 2]
-        ${ns}::stub $gpad [dict get $c2_low $g]
-        dict lappend track_span C2L:$g [expr {([lindex $gpad 0] + [lindex $gpad 2]) / 2.0}]
-        set x [expr {$x + $l / 2.0 + 0.26 + 0.8}]
-    }
-    set x_end3 $x
+    set x_end3 [${ns}::device_row $row3 $x0 $yd3 top VSS [expr {$y_t3 + 0.28}] [expr {$y_t3 + 0.58}] C3 $c3 C2L $c2_low]
 
     # R2: DAC diodes, inverter pfets and steering pfets
     set yd2 51.2
