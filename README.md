@@ -75,9 +75,9 @@ sits 2.46 mV from VREF; the other 39 are within 1.99 mV. Outside CI, `make cross
 crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, schematic core):
 every recovery met the 100 ms bound, the slowest 54.3 ms after a drop from 500 to 20 nA.
 
-`.ci/run` on a clean clone of this tree took 34.8 minutes on 8 cores, with both configurations run side
-by side: the channel's spec group took 2080 s and the core's configuration finished within the first
-10 minutes. That is over the 30 minutes aimed at, because the core's extraction makes the channel runs
+`.ci/run` on a clean clone of this tree took 32.9 minutes on 8 cores (34.8 minutes on the tree before
+the last layout-script cleanup, same figures), with both configurations run side by side: the
+channel's spec group took 1968 s and the core's configuration finished within the first 10 minutes. That is over the 30 minutes aimed at, because the core's extraction makes the channel runs
 about 1.5 times slower than before (about 255 CPU minutes for the channel and 27 for the core's bench,
 read from a run that shared the machine). The longest benches are the 40 trim samples at ss and the magnitude
 runs. The design failures met so far are in doc/failures.md, the review findings and their runs in
