@@ -43,10 +43,12 @@ module trim_sar (
   assign swap = pass[0];
 
   // start synchroniser
+  // It resets to ones, so a start that is already high when reset ends is not an edge. A start
+  // must therefore rise at least three clocks after reset, with the clock running.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start_sync <= '0;
-      start_last <= 1'b0;
+      start_sync <= '1;
+      start_last <= 1'b1;
     end else begin
       start_sync <= {start_sync[0], start};
       start_last <= start_sync[1];
