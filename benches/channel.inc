@@ -5,7 +5,7 @@
 
 .param period=100u tedge=2n thold=5u phw=23.5u
 xdut VDD 0 PD VREF phi1i_in phi2i_in phi1q_in phi2q_in OUTI OUTQ
-+ ci4 ci3 ci2 ci1 ci0 cq4 cq3 cq2 cq1 cq0 selq swap sample strobe cmp pewphasepixel
++ ci4 ci3 ci2 ci1 ci0 cq4 cq3 cq2 cq1 cq0 selq swap sample strobe cmp trimrst pewphasepixel
 
 vdd VDD 0 {vdd}
 vref vref_src 0 {vref}

@@ -3,7 +3,7 @@ comparator offset through the trim mux, both input orders
 .param swap = 0
 
 xmux VDD 0 OUTI OUTQ VREF SELQ SWAP SAMPLE CP CN trim_mux
-xcomp VDDC 0 CP CN CLK OUT comparator
+xcomp VDDC 0 CP CN CLK OUT RST_N comparator
 
 * supplies, the comparator on its own for the idle current
 vsupply VDD 0 {vdd}
@@ -33,6 +33,8 @@ vsample samplesource 0 pulse({vdd} 0 0.4u 1n 1n 0.7u 1u)
 rsample samplesource SAMPLE 100
 vclk clksource 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
 rclk clksource CLK 100
+vreset resetsource 0 {vdd}
+rreset resetsource RST_N 100
 
 * output load
 cout OUT 0 5f

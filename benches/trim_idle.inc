@@ -15,7 +15,6 @@ rswap swap 0 1k
 rsample sample 0 1k
 rstrobe strobe 0 1k
 ccmp cmp 0 5f
-* The comparator's output latch has no reset, and the operating point can leave it at its
-* metastable middle, where the latch and its buffers draw about 3 uA until numerical noise
-* tips it. Start it resolved, as any real power-up leaves it.
-.ic v(xdut.cmpout)=0 v(xdut.xcmp.held)={vdd}
+* power-up reset held through the operating point to start the comparator's output latch resolved
+vtrimrst trimrst_src 0 pwl(0 0 1.5u 0 1.502u {vdd})
+rtrimrst trimrst_src trimrst 1k

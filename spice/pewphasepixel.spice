@@ -1,6 +1,6 @@
 * PewPhasePixel channel top
 .subckt pewphasepixel VDD VSS PD VREF PHI1I PHI2I PHI1Q PHI2Q OUTI OUTQ
-+ CI4 CI3 CI2 CI1 CI0 CQ4 CQ3 CQ2 CQ1 CQ0 SELQ SWAP SAMPLE STROBE CMP
++ CI4 CI3 CI2 CI1 CI0 CQ4 CQ3 CQ2 CQ1 CQ0 SELQ SWAP SAMPLE STROBE CMP TRIM_RST_N
 
 * front end
 xpr VDD PD VSS photoreceptor
@@ -58,7 +58,9 @@ xtmb mux_sample_n VSS VSS VDD VDD mux_sample sky130_fd_sc_hd__inv_1
 xtka STROBE VSS VSS VDD VDD cmp_strobe_n sky130_fd_sc_hd__inv_1
 xtkb cmp_strobe_n VSS VSS VDD VDD cmp_strobe sky130_fd_sc_hd__inv_1
 xmux VDD VSS OUTI OUTQ VREF mux_selq mux_swap mux_sample cmpp cmpn trim_mux
-xcmp VDD VSS cmpp cmpn cmp_strobe cmpout comparator
+xtra TRIM_RST_N VSS VSS VDD VDD cmp_reset sky130_fd_sc_hd__inv_1
+xtrb cmp_reset VSS VSS VDD VDD cmp_reset_n sky130_fd_sc_hd__inv_1
+xcmp VDD VSS cmpp cmpn cmp_strobe cmpout cmp_reset_n comparator
 xtoa cmpout VSS VSS VDD VDD cmpb sky130_fd_sc_hd__inv_1
 xtob cmpb VSS VSS VDD VDD CMP sky130_fd_sc_hd__inv_1
 .ends

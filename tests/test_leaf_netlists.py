@@ -54,7 +54,7 @@ def test_dac_port_order(dac):
 
 
 def test_comparator_port_order(comparator):
-    assert ports(comparator) == "VDD VSS INP INN CLK OUT".split()
+    assert ports(comparator) == "VDD VSS INP INN CLK OUT RST_N".split()
 
 
 def test_no_multiplier_on_any_device(dac, comparator):

@@ -15,6 +15,10 @@ T {resets 1/0.5, not minimum size: their threshold
 spread while they turn off set most of the offset} 480 -260 0 0 0.2 0.2 {}
 T {inverters ahead of the SR gates, because a gate input's
 capacitance depends on its partner input (2.5 mV from the held state)} 940 -260 0 0 0.2 0.2 {}
+T {RST_N low forces held high, so OUT follows outp and
+is low while the StrongARM is in reset. Without it the
+SR latch can power up at its metastable middle and draw
+crowbar current until the first strobe} 940 60 0 0 0.2 0.2 {}
 T {estimated wire loads} -100 260 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -370 0 0 {name=p2 lab=VSS}
@@ -22,6 +26,7 @@ C {iopin.sym} -700 -340 0 0 {name=p3 lab=INP}
 C {iopin.sym} -700 -310 0 0 {name=p4 lab=INN}
 C {iopin.sym} -700 -280 0 0 {name=p5 lab=CLK}
 C {iopin.sym} -700 -250 0 0 {name=p6 lab=OUT}
+C {iopin.sym} -700 -220 0 0 {name=p7 lab=RST_N}
 C {sky130_stdcells/inv_1.sym} -400 -300 0 0 {name=xinvclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 -300 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} -360 -300 0 1 {name=l2 lab=clkb}
@@ -90,9 +95,10 @@ C {sky130_stdcells/nand2_1.sym} 1200 -150 0 0 {name=xnandout VGND=VSS VNB=VSS VP
 C {lab_pin.sym} 1140 -170 0 0 {name=l51 lab=outpb}
 C {lab_pin.sym} 1140 -130 0 0 {name=l52 lab=held}
 C {lab_pin.sym} 1260 -150 0 1 {name=l53 lab=OUT}
-C {sky130_stdcells/nand2_1.sym} 1200 0 0 0 {name=xnandheld VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 -20 0 0 {name=l54 lab=outnb}
-C {lab_pin.sym} 1140 20 0 0 {name=l55 lab=OUT}
+C {sky130_stdcells/nand3_1.sym} 1200 0 0 0 {name=xnandheld VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1140 -40 0 0 {name=l54 lab=outnb}
+C {lab_pin.sym} 1140 0 0 0 {name=l55 lab=OUT}
+C {lab_pin.sym} 1140 40 0 0 {name=l75 lab=RST_N}
 C {lab_pin.sym} 1260 0 0 1 {name=l56 lab=held}
 C {capa.sym} -100 330 0 0 {name=Cwtail m=1 value=5f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} -100 300 0 0 {name=l57 lab=tail}

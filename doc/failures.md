@@ -237,6 +237,16 @@ them only through the operating point), as any real power-up leaves it. The supp
 uA at tt on the schematic and on the extracted core, and 10.93 uA at ff with high passives
 (`signoff sim signoff/pewphasepixel.toml supply --corner tt`).
 
+The latch now has a reset instead. The NAND that drives the held node is a nand3_1 whose third input
+is the comparator's RST_N, driven from the top's TRIM_RST_N through two kit inverters, so the power-up
+reset forces OUT low while the StrongARM is in reset. The idle benches hold TRIM_RST_N low through the
+operating point, release it at 1.5 us and have no .ic. The supply reads 11.47, 14.66 and 9.51 uA at tt,
+ff and ss and 10.93 uA at ff with high passives, with CMP within 40 nV of VSS in each run (`signoff sim
+signoff/pewphasepixel.toml supply --corner C`). Note that the three-input NAND makes the latch
+asymmetric, and its operating point came out resolved at these corners even with the reset held off,
+so the supply bench alone would not notice a broken reset. A copy of the tt deck started with OUT high
+by an .ic had CMP at VSS by 1.4 us with the reset and at VDD to the end without it.
+
 ## Signal offset with the drawn core
 With the channel benches on the core's extraction, amp_loop's signal offset rose from 1.78, 1.76 and
 4.20 mV to 3.17, 1.58 and 6.65 mV at tt, ss and ff (whole sign-off run), so the project's row is now
