@@ -34,13 +34,18 @@ pytest: xschem
 	python3 -m pytest -q tests
 
 # the whole sign-off, each configuration, then the open items
-# The configurations run side by side, so the drawn core's DRC and bench overlap the channel's
-# long runs; each report is printed whole once all have ended.
+# The configurations run side by side, the drawn core's on one core and the channel's on the rest,
+# so no more ngspice runs than cores share the machine; each report is printed whole once all
+# have ended.
+JOBS ?= $(shell nproc)
+CHANNEL_JOBS := $(shell expr $(JOBS) - 1 \| 1)
+
 signoff: rtl xschem layout
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  jobs=$(CHANNEL_JOBS); [ $$name = demod_core ] && jobs=1; \
+	  ( $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -158,9 +158,11 @@ def trim_figures(decisions, values, limit_mv=2.0):
         if held is None:
             raise ValueError(f"no held code for {channel}")
         figures[f"codes_match_{channel}"] = int(held == averages[channel])
-    for name in ("offset_after_i_mv", "offset_after_q_mv"):
+    for name in ("offset_after_i_mv", "offset_after_q_mv", "unknown_bits"):
         if name not in values:
             raise ValueError(f"no reading {name}")
+    if values["unknown_bits"] != 0:
+        raise ValueError(f"{values['unknown_bits']:g} logic bits read back within 0.2 VDD of mid-supply")
     worst = max(abs(values["offset_after_i_mv"]), abs(values["offset_after_q_mv"]))
     figures["offset_after_worst_mv"] = worst
     figures["trimmed_ok"] = int(worst <= limit_mv)

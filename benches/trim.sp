@@ -1,6 +1,11 @@
 trim: SAR offset trim of I and Q by trim_sar in d_cosim, DC light, LO running
 .include channel.inc
 
+* Decisions near the trip point follow the solver: at the default reltol, 1 and 6 of the 20
+* decisions of two samples moved against a run at the comparator bench's tolerances, and
+* reltol 1e-4 alone gave those same decisions and codes at half that run's cost.
+.options klu reltol=1e-4
+
 * DC light only
 .param idc=20n
 ipd PD 0 dc {idc}
@@ -14,17 +19,21 @@ ipd PD 0 dc {idc}
 * light-step runs of make crossings, which this bench does not repeat.
 .param cycles_before=60
 .param tstart={6u + cycles_before*period + 1u}
-.param tclock={tstart - 20u}
+.param tclock={tstart - 5u}
+.param trimclocks=135
 .csparam tstart={tstart}
 .csparam tbefore={tstart - 1.5u}
 .csparam tafter={tstart - 1u + 2*period - 0.5u}
 
 * trim clock, reset and start, each through an adc bridge
-* The clock starts shortly before the trim, so the LO cycles before it run at a long step.
-vtrimclk trimclk_src 0 pulse(0 {vdd} {tclock} 2n 2n 0.5u 1u)
+* TRIM_RST_N is low through the operating point, which also holds the comparator's output latch.
+* The co-simulated logic only sees a reset that starts at time zero on a clock edge, so three
+* clocks run inside the reset. The trim's clocks start five cycles before TRIM_START and stop a
+* few cycles after TRIM_DONE, so the LO cycles on either side run at a long step.
+vtrimclkreset trimclk_reset 0 pulse(0 {vdd} 0.1u 2n 2n 0.15u 0.4u 3)
+vtrimclk trimclk_src trimclk_reset pulse(0 {vdd} {tclock} 2n 2n 0.5u 1u {trimclocks})
 rtrimclk trimclk_src trimclk 1k
-* The reset must fall after time zero: a level that starts low gives the logic no edge.
-vtrimrst trimrst_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 1.5u 0 1.502u {vdd})
+vtrimrst trimrst_src 0 pwl(0 0 1.5u 0 1.502u {vdd})
 rtrimrst trimrst_src trimrst 1k
 vtrimstart trimstart_src 0 pwl(0 0 {tstart} 0 {tstart + 2n} {vdd})
 rtrimstart trimstart_src trimstart 1k
@@ -42,9 +51,10 @@ atrim [dclk drst dstart dcmp]
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
 
 * logic outputs into the macro's code and trim inputs through 1 kOhm
+* An unknown bit is driven to mid-supply, where every readback below counts it as unknown.
 atrimout [dci4 dci3 dci2 dci1 dci0 dcq4 dcq3 dcq2 dcq1 dcq0 ddone dselq dswap dsample dstrobe]
 + [bci4 bci3 bci2 bci1 bci0 bcq4 bcq3 bcq2 bcq1 bcq0 done bselq bswap bsample bstrobe] trim_out
-.model trim_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n
+.model trim_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 rci4 bci4 ci4 1k
 rci3 bci3 ci3 1k
 rci2 bci2 ci2 1k
@@ -67,7 +77,9 @@ save v(outi) v(outq) v(vref_src) v(vdd) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(cq4
 let tdrift = tbefore - 1m
 let tstop = tafter + 2u
 tran 1u $&tstop
-let vdd_half = v(vdd)[0]/2
+let half = v(vdd)[0]/2
+let unknown_band = 0.2*v(vdd)[0]
+let unknown_bits = 0
 
 * offsets against the reference source, codes at 16 before and trimmed after
 let vref_value = v(vref_src)[0]
@@ -76,7 +88,7 @@ meas tran outq_before find v(outq) at=$&tbefore
 meas tran outi_drift find v(outi) at=$&tdrift
 meas tran outi_after find v(outi) at=$&tafter
 meas tran outq_after find v(outq) at=$&tafter
-meas tran tdone when v(done)=$&vdd_half rise=1
+meas tran tdone when v(done)=$&half rise=1
 let offset_before_mv = (outi_before - vref_value)*1e3
 let offset_before_q_mv = (outq_before - vref_value)*1e3
 let drift_before_mv = (outi_before - outi_drift)*1e3
@@ -92,65 +104,54 @@ echo "offset_after_q_mv = $&offset_after_q_mv"
 echo "done_to_reading_us = $&done_to_reading_us"
 echo "trim_time_us = $&trim_time_us"
 
-* codes after reset, before the trim
-meas tran rbit4 find v(ci4) at=$&tbefore
-meas tran rbit3 find v(ci3) at=$&tbefore
-meas tran rbit2 find v(ci2) at=$&tbefore
-meas tran rbit1 find v(ci1) at=$&tbefore
-meas tran rbit0 find v(ci0) at=$&tbefore
-meas tran rqbit4 find v(cq4) at=$&tbefore
-meas tran rqbit3 find v(cq3) at=$&tbefore
-meas tran rqbit2 find v(cq2) at=$&tbefore
-meas tran rqbit1 find v(cq1) at=$&tbefore
-meas tran rqbit0 find v(cq0) at=$&tbefore
-let reset_i = 16*(rbit4 gt vdd_half) + 8*(rbit3 gt vdd_half) + 4*(rbit2 gt vdd_half) + 2*(rbit1 gt vdd_half) + (rbit0 gt vdd_half)
-let reset_q = 16*(rqbit4 gt vdd_half) + 8*(rqbit3 gt vdd_half) + 4*(rqbit2 gt vdd_half) + 2*(rqbit1 gt vdd_half) + (rqbit0 gt vdd_half)
-echo "code_i_reset = $&reset_i"
-echo "code_q_reset = $&reset_q"
-
-* each decision: the trial code on the channel's DAC and the comparator, read as the strobe ends
-let decision = 1
-while decision <= 20
-  meas tran tdecide when v(strobe)=$&vdd_half fall=$&decision
-  let tread = tdecide - 20n
-  meas tran bit4 find v(ci4) at=$&tread
-  meas tran bit3 find v(ci3) at=$&tread
-  meas tran bit2 find v(ci2) at=$&tread
-  meas tran bit1 find v(ci1) at=$&tread
-  meas tran bit0 find v(ci0) at=$&tread
-  meas tran qbit4 find v(cq4) at=$&tread
-  meas tran qbit3 find v(cq3) at=$&tread
-  meas tran qbit2 find v(cq2) at=$&tread
-  meas tran qbit1 find v(cq1) at=$&tread
-  meas tran qbit0 find v(cq0) at=$&tread
-  meas tran cmp_level find v(cmp) at=$&tread
-  meas tran selq_level find v(selq) at=$&tread
-  meas tran swap_level find v(swap) at=$&tread
-  let half = vdd_half
-  let code_i = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
-  let code_q = 16*(qbit4 gt half) + 8*(qbit3 gt half) + 4*(qbit2 gt half) + 2*(qbit1 gt half) + (qbit0 gt half)
-  let cmp_bit = cmp_level gt half
-  let selq_bit = selq_level gt half
-  let swap_bit = swap_level gt half
-  echo "decision $&decision selq $&selq_bit swap $&swap_bit code_i $&code_i code_q $&code_q cmp $&cmp_bit"
-  let decision = decision + 1
+* codes after reset, at each decision and held after the trim
+* Each bit reads 1 above mid-supply; a bit within 0.2 VDD of mid-supply is unknown.
+let reading = 0
+while reading <= 21
+  if reading = 0
+    let tread = tbefore
+  else
+    if reading = 21
+      let tread = tafter
+    else
+      meas tran tdecide when v(strobe)=$&half fall=$&reading
+      let tread = tdecide - 20n
+    end
+  end
+  let code_i = 0
+  foreach bit ci4 ci3 ci2 ci1 ci0
+    meas tran level find v($bit) at=$&tread
+    let code_i = 2*code_i + (level gt half)
+    let unknown_bits = unknown_bits + (abs(level - half) lt unknown_band)
+  end
+  let code_q = 0
+  foreach bit cq4 cq3 cq2 cq1 cq0
+    meas tran level find v($bit) at=$&tread
+    let code_q = 2*code_q + (level gt half)
+    let unknown_bits = unknown_bits + (abs(level - half) lt unknown_band)
+  end
+  if reading = 0
+    echo "code_i_reset = $&code_i"
+    echo "code_q_reset = $&code_q"
+  else
+    if reading = 21
+      echo "code_i = $&code_i"
+      echo "code_q = $&code_q"
+    else
+      meas tran cmp_level find v(cmp) at=$&tread
+      meas tran selq_level find v(selq) at=$&tread
+      meas tran swap_level find v(swap) at=$&tread
+      let cmp_bit = cmp_level gt half
+      let selq_bit = selq_level gt half
+      let swap_bit = swap_level gt half
+      let unknown_bits = unknown_bits + (abs(cmp_level - half) lt unknown_band)
+      let unknown_bits = unknown_bits + (abs(selq_level - half) lt unknown_band)
+      let unknown_bits = unknown_bits + (abs(swap_level - half) lt unknown_band)
+      echo "decision $&reading selq $&selq_bit swap $&swap_bit code_i $&code_i code_q $&code_q cmp $&cmp_bit"
+    end
+  end
+  let reading = reading + 1
 end
-
-* codes held after the trim
-meas tran fbit4 find v(ci4) at=$&tafter
-meas tran fbit3 find v(ci3) at=$&tafter
-meas tran fbit2 find v(ci2) at=$&tafter
-meas tran fbit1 find v(ci1) at=$&tafter
-meas tran fbit0 find v(ci0) at=$&tafter
-meas tran fqbit4 find v(cq4) at=$&tafter
-meas tran fqbit3 find v(cq3) at=$&tafter
-meas tran fqbit2 find v(cq2) at=$&tafter
-meas tran fqbit1 find v(cq1) at=$&tafter
-meas tran fqbit0 find v(cq0) at=$&tafter
-let half = vdd_half
-let final_i = 16*(fbit4 gt half) + 8*(fbit3 gt half) + 4*(fbit2 gt half) + 2*(fbit1 gt half) + (fbit0 gt half)
-let final_q = 16*(fqbit4 gt half) + 8*(fqbit3 gt half) + 4*(fqbit2 gt half) + 2*(fqbit1 gt half) + (fqbit0 gt half)
-echo "code_i = $&final_i"
-echo "code_q = $&final_q"
+echo "unknown_bits = $&unknown_bits"
 .endc
 .end

@@ -163,7 +163,7 @@ SEARCHES = {(0, 0): [(16, 1), (8, 1), (4, 0), (6, 1), (5, 0)],
 
 
 def test_trim_figures_pass_and_codes_match():
-    values = {"code_i": 12, "code_q": 27, "offset_after_i_mv": 0.3, "offset_after_q_mv": -1.9}
+    values = {"code_i": 12, "code_q": 27, "offset_after_i_mv": 0.3, "offset_after_q_mv": -1.9, "unknown_bits": 0}
     figures = readings.trim_figures(_decisions(SEARCHES), values)
     assert figures["code_i_straight"] == 5 and figures["code_i_swapped"] == 18
     assert figures["code_q_straight"] == 25 and figures["code_q_swapped"] == 28
@@ -174,14 +174,14 @@ def test_trim_figures_pass_and_codes_match():
 
 def test_trim_fails_on_either_output_in_both_orders():
     for offset_i, offset_q in ((2.5, 0.1), (0.1, -2.5)):
-        values = {"code_i": 12, "code_q": 27, "offset_after_i_mv": offset_i, "offset_after_q_mv": offset_q}
+        values = {"code_i": 12, "code_q": 27, "offset_after_i_mv": offset_i, "offset_after_q_mv": offset_q, "unknown_bits": 0}
         figures = readings.trim_figures(_decisions(SEARCHES), values)
         assert figures["trimmed_ok"] == 0
         assert figures["offset_after_worst_mv"] == pytest.approx(2.5)
 
 
 def test_trim_flags_a_held_code_that_is_not_the_average():
-    values = {"code_i": 11, "code_q": 27, "offset_after_i_mv": 0.0, "offset_after_q_mv": 0.0}
+    values = {"code_i": 11, "code_q": 27, "offset_after_i_mv": 0.0, "offset_after_q_mv": 0.0, "unknown_bits": 0}
     assert readings.trim_figures(_decisions(SEARCHES), values)["codes_match_i"] == 0
 
 
@@ -213,3 +213,12 @@ def test_trim_log_with_a_garbled_decision_fails(tmp_path):
 def test_trim_without_its_readings_fails():
     with pytest.raises(ValueError):
         readings.trim_figures(_decisions(SEARCHES), {"code_i": 12, "code_q": 27})
+
+
+def test_trim_fails_on_an_unknown_bit_or_no_count():
+    values = {"code_i": 12, "code_q": 27, "offset_after_i_mv": 0.3, "offset_after_q_mv": -1.9, "unknown_bits": 1}
+    with pytest.raises(ValueError):
+        readings.trim_figures(_decisions(SEARCHES), values)
+    del values["unknown_bits"]
+    with pytest.raises(ValueError):
+        readings.trim_figures(_decisions(SEARCHES), values)
