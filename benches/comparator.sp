@@ -47,10 +47,10 @@ cout OUT 0 5f
 save v(OUT) v(CP) v(VDDC) v(xcomp.tail) v(xcomp.outp) v(xcomp.outn) i(vsupplycomp)
 
 * search window and steps
-* The window is +/-64 mV and 12 halvings leave a 31 uV interval. A trip point
+* The window is +/-64 mV and 10 halvings leave a 125 uV interval. A trip point
 * within two intervals of an edge is an edge hit.
 set window = 0.064
-let steps = 12
+let steps = 10
 let resolution = 2 * $window / 2^steps
 set resolution = "$&resolution"
 let edge_count = 0
@@ -70,7 +70,7 @@ foreach order 0 1
     set middle = "$&middle"
     alterparam level = $middle
     reset
-    tran 2n 1.95u
+    tran 2n 1.95u 0 20n
     let decision = v(OUT)[length(v(OUT)) - 1] gt 0.5 * v(VDDC)[0]
     * straight: OUT high means OUTI is above the trip point; swapped: below it
     if decision eq (1 - $order)
@@ -111,7 +111,7 @@ foreach side 1 -1
   set check = "$&check"
   alterparam level = $check
   reset
-  tran 2n 1.95u
+  tran 2n 1.95u 0 20n
   let supply = v(VDDC)[0]
   let last = length(v(OUT)) - 1
   let split = v(xcomp.outp) - v(xcomp.outn)

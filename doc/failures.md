@@ -263,3 +263,29 @@ cores, against 26.0 minutes with the schematic core, and about 280 CPU minutes, 
 each channel run about 1.5 times slower, and the 40 trim samples at ss and the three magnitude runs
 dominate. Not fixed yet. The plan's order is to let the magnitude bench carry the settling run's
 phases and to start the trim bench nearer its settled point, before anything is cut.
+
+## Trim decisions moved with the solver's tolerances
+The trim bench ran the comparator at ngspice's default tolerances, while the comparator's own bench
+needs reltol 1e-4, vntol 1e-7, abstol 1e-13 and chgtol 1e-16 for monotonic decisions (design review
+R32). Two samples at ss (seeds 1 and 2) were run once with those tolerances and once with the
+defaults, on copies of the trim deck of the time (`ngspice -b` in copies of the run folders of
+`signoff sim signoff/pewphasepixel.toml trim --corner ss --samples 2`, with signoff's start-up file).
+The held codes stayed at 4 and 3, and 15 and 16, but 1 of the 20 decisions moved in sample 1 (the last
+of Q's swapped search) and 6 in sample 2, where Q's offset before the trim moved from -0.73 to +0.19
+mV and its straight search took the other half at its first trial. The offsets before the trim moved
+by up to 0.9 mV with the tolerances alone, which is the feedback element's pA nodes again (R30).
+
+Single tolerances, each with KLU, on the same two samples:
+
+| Setting | CPU s a sample | Decisions as with all four | Held codes as with all four |
+|---|---|---|---|
+| defaults | 97 | 33 of 40 | 4 of 4 |
+| reltol 1e-4 | 157 | 39 of 40 | 4 of 4 |
+| reltol 2e-4 | 133 | 34 of 40 | 3 of 4 |
+| reltol 5e-4 | 108 | 28 of 40 | 3 of 4 |
+| abstol 1e-13 and chgtol 1e-16 | 177 | 21 of 40 | 2 of 4 |
+| all four | 330 | 40 of 40 | 4 of 4 |
+
+Fix: the trim bench carries reltol 1e-4, which alone reproduced the decisions and codes of the full
+set at half its cost, and the CPU budget counts it. A 5 us maximum step saved 6% at the tight
+tolerances and moved no code, so the step stays at 1 us.
