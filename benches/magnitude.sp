@@ -5,6 +5,8 @@ magnitude: I, Q and magnitude at 20 nA and 500 nA, modulation at 0 then 180 degr
 .param idc=20n depth=0.015 fmod=10k tflip=20.5m
 bpd PD 0 i={idc}*(1+{depth}*sin(2*pi*{fmod}*time)*(time < {tflip} ? 1 : -1))
 
+.options klu
+
 .control
 save v(outi) v(outq)
 * readings 204 cycles after the start and after the flip, 0.5 us before PHI1I rises,

@@ -253,3 +253,43 @@ cores, against 26.0 minutes with the schematic core, and about 280 CPU minutes, 
 each channel run about 1.5 times slower, and the 40 trim samples at ss and the three magnitude runs
 dominate. Not fixed yet. The plan's order is to let the magnitude bench carry the settling run's
 phases and to start the trim bench nearer its settled point, before anything is cut.
+
+## Speed changes checked against the figures
+The magnitude, settling and core benches were cut in CPU time toward per-corner ceilings of 360, 150
+and 150 s (design review R9 and R28). Every change was checked once on its own bench at tt, ss and ff,
+and none may move a figure by more than a tenth of its margin. Each time below is the user CPU of one
+`signoff sim CONFIG BENCH --corner C -j 1` under /usr/bin/time, three runs at once on an 8-core machine
+shared with other work.
+
+KLU (`.options klu`) now sits in the three decks. It gives the same figures to the printed digits on
+the magnitude bench and on a full copy of the core bench, and saves 11 to 13% of CPU. KLU breaks
+.noise, so it must stay out of any deck with a noise analysis.
+
+The settling bench takes its last reading at cycle 200 instead of 250, which still meets R3. At ss a
+slow tail of the amplifier moves I by 0.17% of its step between cycles 200 and 250, so the count there
+reads 84 instead of 85. The core bench runs twice for 170 cycles instead of 250, with the gains averaged
+over cycles 160 to 169, where about 0.15% of the step is left with a = 1/25. It now prints the change
+over the last 10 cycles of either run (settle_10cycle_mv), 0.030 to 0.044 mV.
+
+| Bench | Corner | CPU s before | CPU s after | Figures before | Figures after |
+|---|---|---|---|---|---|
+| magnitude | tt | 563 | 500 | 49.795 mV, -1.9025 dB | 49.795 mV, -1.9025 dB |
+| magnitude | ss | 582 | 512 | 45.998 mV, -1.7526 dB | 45.998 mV, -1.7526 dB |
+| magnitude | ff | 581 | 519 | 57.690 mV, -1.4979 dB | 57.690 mV, -1.4979 dB |
+| settling | tt | 205 | 137 | 69 cycles | 69 cycles |
+| settling | ss | 209 | 138 | 85 cycles | 84 cycles |
+| settling | ff | 210 | 140 | 64 cycles | 64 cycles |
+| core | tt | 239 | 143 | 0.9774, 0.9790, 73 cycles | 0.9761, 0.9779, 73 cycles |
+| core | ss | 254 | 153 | 0.9607, 0.9665, 75 cycles | 0.9594, 0.9614, 74 cycles |
+| core | ff | 241 | 146 | 0.9790, 0.9807, 71 cycles | 0.9778, 0.9793, 71 cycles |
+
+The core's figures are gain_i, gain_q and settling_cycles. The largest move is gain_q at ss, 0.0051
+against a tenth of its margin of 0.0066.
+
+Two levers were tried and dropped. A maximum step of 4 us on the magnitude bench saved a further 19% of CPU but
+moved mag_20n_mv at tt from 49.79 to 47.51 mV and ratio_db from -1.90 to -2.60 dB. On the core bench
+a maximum step of 1 us moved gain_q at ss from 0.966 to 0.954, and 2 us moved settling_cycles at ff
+from 71 to 73. Both benches keep their step. Reading the magnitude bench 190 cycles after the start and
+after the flip (flip at 19.1 ms) left the 500 nA output at ss still moving by 0.121 mV over 10 cycles,
+above the 0.1 mV target, so it reads at 204 cycles as before. The magnitude bench therefore stays at
+about 510 s a corner, over its 360 s ceiling. Open.
