@@ -3,7 +3,7 @@ trim: SAR offset trim of I and Q by trim_sar in d_cosim, DC light, LO running
 
 * Decisions near the trip point follow the solver: at the default reltol, 1 and 6 of the 20
 * decisions of two samples moved against a run at the comparator bench's tolerances, and
-* reltol 1e-4 alone gave those same decisions and codes at half that run's cost.
+* reltol 1e-4 alone gave 39 of those 40 decisions and every held code at half that run's cost.
 .options klu reltol=1e-4
 
 * DC light only

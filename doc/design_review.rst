@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before any circuit existed, by reviewers who saw only the
 requirements and the plan (R1 to R9). The first landed channel was then read as a design review,
 together with a second reading of the plan (R10 to R18), a fresh reading of the revised plan (R19 to
-R22) and a reading of the rewritten feedback-element requirements (R23 to R27). Each finding below
+R22) and a reading of the rewritten feedback-element requirements (R23 to R27), and the drawn core and the trim
+were read again (R28 to R37). Each finding below
 has its failing case, its severity, the fix in the design and the test or run that covers it, with
 its figure or the reason it is still open. Figures name the bench and corner that made them
 (``signoff sim signoff/pewphasepixel.toml BENCH --corner C``, schematic) unless stated otherwise.
@@ -32,7 +33,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - Benches that start with C1 and C2 floating carry up to 6 mV of start-up error after 150 cycles.
      - high
      - Every long bench holds all four phases high through the operating point and reads at least 200 cycles after a start or a flip.
-     - magnitude prints the change over the 10 cycles before each reading (settle_10cycle_*_mv), the trim bench drift_before_10cycle_mv. magnitude moved 0.018 to 0.038 mV and settling 0.009 to 0.011 mV over the 10 cycles before their readings at tt, ss and ff (whole sign-off run). The trim bench starts at cycle 60 to hold the CPU budget and prints 0.03 to 0.28 mV of drift there over its 40 samples, inside the trim budget.
+     - magnitude prints the change over the 10 cycles before each reading (settle_10cycle_*_mv), the trim bench drift_before_10cycle_mv. magnitude moved 0.010 to 0.041 mV and settling 0.020 to 0.046 mV over the 10 cycles before their readings at tt, ss and ff, with settling read at cycle 200 (``signoff sim ... --corner C``). The drawn core's own bench reads its gains over cycles 160 to 169 of 170, where about 0.15% of the step is left with its measured a of 1/25, and prints 0.030 to 0.044 mV of change over its last 10 cycles (doc/failures.md). The trim bench starts at cycle 60 to hold the CPU budget and prints its drift over the 10 cycles before the trim (R29).
    * - R4
      - A fixed-gate pseudo-resistor gives a time constant near 0.5 s at ss, 0 C, so the OTA stays railed after power-up or a light step.
      - high
@@ -47,7 +48,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - An active-low reset held low when idle would erase the codes.
      - medium
      - TRIM_RST_N is pulsed once and held high; reset sets both codes to 16; a rising edge of TRIM_START starts a trim.
-     - The trim bench reads both outputs again 50 us or more after TRIM_DONE with the trim idle (done_to_reading_us). Both codes read 16 after reset (code_i_reset, code_q_reset), and the reading after the trim comes 75.5 us after TRIM_DONE.
+     - The trim bench reads both outputs again 50 us or more after TRIM_DONE with the trim idle (done_to_reading_us). Both codes read 16 after reset (code_i_reset, code_q_reset), and the reading after the trim comes 75.5 us after TRIM_DONE. The trim clock now stops a few cycles after TRIM_DONE, so that reading is taken with the trim idle.
    * - R7
      - Comparator kickback into unequal source impedances is not cancelled by the swap.
      - medium
@@ -77,7 +78,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - Comparator offset 8.17 mV sigma, dominated by its minimum-size reset devices, and a search window that clipped two samples.
      - high
      - No minimum-size device on the integrating or latch nodes, a larger lvt pair, a current-limited tail, a window of at least +/-50 mV.
-     - comparator_offset over 40 samples at tt, with edge_hits printed. 1.37 mV sigma over 40 samples at tt, edge_hits 0 in every sample; decisions correct at ss and at ff, 1.62 V.
+     - comparator_offset over 40 samples at tt, with edge_hits printed. 1.37 mV sigma over 40 samples at tt, edge_hits 0 in every sample; decisions correct at ss and at ff, 1.62 V. With 10 halvings (125 uV) and a 20 ns step the sigma reads 1.371 mV (``signoff sim signoff/pewphasepixel.toml comparator``).
    * - R13
      - DAC cells made with m= draw one mismatch for all their copies.
      - medium
@@ -153,3 +154,53 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - medium
      - Recovery runs at ss, 0 C and at the lowest-corner corner; the follower kept in saturation over the middle node's range.
      - amp_recovery at ss, tt and ff; ss has the lowest high-pass corner (38 Hz) and the longest recovery, 44.0 ms. At ss the well follower stays in saturation (100 mV of Vds) for a middle node from 0.23 to 0.99 V (amp_loop follower_low_v and follower_high_v). The recovery runs of make crossings sit at ss and at ff with high passives, the lowest corner. During a 20 to 500 nA step the output goes to the rail and the middle node to 1.54 V at ss (1.96 V at ff with high passives), past the follower's range, so its source device loses its Vds for a while; the channel still recovers in 33.5 ms. Still open: the follower out of saturation during large steps (pending crossings).
+   * - R28
+     - The sign-off cost at least 4 CPU hours, which a 2-core CI machine cannot finish within 120 minutes.
+     - high
+     - KLU in every transient deck but noise, settling read at cycle 200, core runs of 170 cycles, a 20 ns step and 10 halvings in the comparator search, the trim clock gated to the trim; the configurations share the cores without oversubscribing them, and .ci/run prints its CPU and wall minutes.
+     - .ci/run on a clean clone: CI_TIME_PLACEHOLDER. Each speed change was checked once against the figures it could move (doc/failures.md). The aim of 150 CPU minutes is missed, because the trim's tolerances of R32 cost about 35 CPU minutes; see the README for each bench's share.
+   * - R29
+     - The trim's reach is centred 6 mV from the offsets it trims, their spread is twice the budget, and the systematic part still builds up through C2 when the trim starts.
+     - high
+     - The systematic part removed at its source, the common random part cut to about 3.5 mV sigma, a settled start.
+     - Open. With the trim bench at reltol 1e-4 trim_yield reads 0.95 (38 of 40 at ss); samples 27 and 32 end at 2.19 and 3.02 mV with every search at code 0 and 13 to 18 mV before the trim (``signoff sim signoff/pewphasepixel.toml trim --corner ss``). offset_before_trim 7.18 mV sigma.
+   * - R30
+     - amp_loop's signal offset moves by several mV with the step and tolerances alone, because the defaults sit above the element's pA and fF scale.
+     - high
+     - Tolerances below that scale, chosen so that halving the step moves the figure by at most 0.3 mV.
+     - Open (signal_offset pending). The trim bench showed the same effect: the offsets before the trim moved by up to 0.9 mV between the default tolerances and the comparator's (doc/failures.md).
+   * - R31
+     - The failure note blamed the coupling between the C2 nodes of I and Q, which cannot draw a kick from vamp.
+     - medium
+     - The note corrected; the element's changes judged on the converged bench of R30.
+     - Open, with R30.
+   * - R32
+     - The trim bench decided at ngspice's default tolerances while the comparator needs tight ones, and codes_match was held by no row.
+     - medium
+     - Two samples run once at the comparator bench's tolerances; the decisions moved, so the trim bench carries reltol 1e-4, which alone reproduced them. Project rows codes_match_i and codes_match_q.
+     - 1 of 20 decisions moved in sample 1 and 6 in sample 2, the held codes in neither; reltol 1e-4 reproduced 39 of the 40 decisions and all four codes (doc/failures.md). codes_match_i and codes_match_q read 1 in all 40 samples at ss.
+   * - R33
+     - trim_sar's start synchroniser reset to 0, so a TRIM_START high through reset started a trim.
+     - medium
+     - The synchroniser resets to ones; the datasheet will state three TRIM_CLK cycles with TRIM_START low after reset and before each rising edge.
+     - One Icarus run of trim_sar (a throwaway testbench, not kept): TRIM_START high through reset gave no strobe, a start raised before the first clock after reset gave none, and starts one and three clocks after reset each gave 20 strobes; the old logic gave 20 strobes in all four cases. The logic's self-checking bench that keeps these cases is not built yet (pending logic_bench).
+   * - R34
+     - The trim bench's output bridge drove an unknown bit to 0 V, so it read as a clean 0.
+     - medium
+     - out_undef at mid-supply; every readback counts bits within 0.2 VDD of mid-supply, and the trim reader fails on any.
+     - The trim bench prints unknown_bits, 0 in all 40 samples at ss; tests/test_readings.py fails a run with an unknown bit or without the count. Note that d_cosim starts the logic's outputs at 0, not unknown, until they first change.
+   * - R35
+     - A yield-only logic bench lets a one-LSB logic slip through.
+     - medium
+     - The logic bench compares each code exactly with a floor-search reference.
+     - Not built yet (pending logic_bench).
+   * - R36
+     - The comparator's output latch had no reset and started metastable, drawing up to 134 uA.
+     - low
+     - A nand3_1 in the latch with RST_N from the top's TRIM_RST_N; the idle benches and the trim bench hold the reset through the operating point and have no .ic.
+     - supply prints cmp_level_v, within 40 nV of VSS at tt, ss and ff (project row comparator_reset), and idd_ua 11.47 uA at tt with no .ic (``signoff sim signoff/pewphasepixel.toml supply --corner C``). A copy of the tt deck started with OUT high had CMP at VSS by 1.4 us with the reset and at VDD without it.
+   * - R37
+     - After a small light change the outputs settle about 2 mV away from their level before it.
+     - high
+     - Find whether the element's pA nodes, a light-level dependence or a numerical charge error sets it, and mend it at its source.
+     - Open; the recovery runs do not yet print the shift (pending crossings).
