@@ -63,7 +63,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The CI time was underestimated (20 to 30 minutes on 8 cores).
      - medium
      - Time the longest runs and keep the whole run within 25 minutes on 8 cores.
-     - The README states the measured time of the whole sign-off run and of its longest bench. The whole .ci/run took 23.1 minutes on 8 cores (158 CPU minutes); the longest bench is magnitude at 10 to 11 minutes a corner, and the 40 trim samples at ss take about 80 CPU minutes together.
+     - The README states the measured time of the whole sign-off run and of its longest bench. An earlier .ci/run on the schematic core took 23.1 minutes on 8 cores (158 CPU minutes). With the extracted core and the trim at reltol 1e-4 the 40 trim samples at ss are the longest bench at about 103 CPU minutes, then magnitude at about 8.5 a corner (R28; the README has each bench's share).
    * - R10
      - The pseudo-resistor's well, tied to the middle node, sends its junction leakage and photocurrent through a teraohm half-element (10.7 mV at 24 fA, 62 mV at 0.5 pA at tt).
      - high
@@ -93,7 +93,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - No bench measures the magnitude with the extracted core, and 8 fF from vamp to C1 would cut 43 mV to 28 mV unseen.
      - high
      - The drawn core's extracted netlist in every channel bench; vamp and the LO lines kept off the held nodes.
-     - layout/demod_core.tcl draws the core; vamp runs between two grounded shields and each C2 strap crosses the S2 gate lines over a VSS shield. The extraction puts 0.63 fF between vamp and C1's node of I. ``signoff run signoff/demod_core.toml`` ends in SIGNOFF PASS (DRC, LVS, sampling gain 0.977, 0.961 and 0.979 at tt, ss and ff). The channel's magnitude, dc_independence and settling run on the extracted core (signoff's table still says "on the schematic", because the rest of the channel is not drawn): magnitude 49.79, 46.00 and 57.69 mV, dc_independence -1.90, -1.75 and -1.50 dB at tt, ss and ff (whole sign-off run).
+     - layout/demod_core.tcl draws the core; vamp runs between two grounded shields and each C2 strap crosses the S2 gate lines over a VSS shield. The extraction puts 0.63 fF between vamp and C1's node of I. ``signoff run signoff/demod_core.toml`` ends in SIGNOFF PASS (DRC, LVS, sampling gain 0.976, 0.959 and 0.978 at tt, ss and ff with runs of 170 cycles). The channel's magnitude, dc_independence and settling run on the extracted core (signoff's table still says "on the schematic", because the rest of the channel is not drawn): magnitude 49.79, 46.00 and 57.69 mV, dc_independence -1.90, -1.75 and -1.50 dB at tt, ss and ff (whole sign-off run).
    * - R16
      - The wait before a trim or a valid reading is undefined, and a trim started early ends at a wrong code.
      - medium
@@ -123,7 +123,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - A smaller C1 against fixed parasitics raises a to about 1/20 and breaks the 60-cycle floor.
      - high
      - C1 stays one 4 x 4 um unit.
-     - settling at every corner, on the extracted core. C1's node carries 13.4 fF as drawn, so a is about 1/25 and settling reads 69, 85 and 64 cycles at tt, ss and ff (whole sign-off run); the core alone gives 73, 75 and 71 cycles (``signoff run signoff/demod_core.toml``).
+     - settling at every corner, on the extracted core. C1's node carries 13.4 fF as drawn, so a is about 1/25 and settling reads 69, 84 and 64 cycles at tt, ss and ff (whole sign-off run, read at cycle 200); the core alone gives 73, 74 and 71 cycles (``signoff run signoff/demod_core.toml``).
    * - R22
      - The model cannot see the extracted core's coupling, so model_agreement fails while magnitude passes.
      - medium
@@ -158,7 +158,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The sign-off cost at least 4 CPU hours, which a 2-core CI machine cannot finish within 120 minutes.
      - high
      - KLU in every transient deck but noise, settling read at cycle 200, core runs of 170 cycles, a 20 ns step and 10 halvings in the comparator search, the trim clock gated to the trim; the configurations share the cores without oversubscribing them, and .ci/run prints its CPU and wall minutes.
-     - .ci/run on a clean clone: CI_TIME_PLACEHOLDER. Each speed change was checked once against the figures it could move (doc/failures.md). The aim of 150 CPU minutes is missed, because the trim's tolerances of R32 cost about 35 CPU minutes; see the README for each bench's share.
+     - .ci/run on a clean clone of this tree printed 232.8 CPU minutes and 36.0 wall minutes on 8 cores, over the 180 CPU minutes; the same benches timed one at a time add up to about 172 CPU minutes, so running eight at once costs about a third more here. Open. Each speed change was checked once against the figures it could move (doc/failures.md). The aim of 150 CPU minutes is missed, because the trim's tolerances of R32 cost about 35 CPU minutes; see the README for each bench's share.
    * - R29
      - The trim's reach is centred 6 mV from the offsets it trims, their spread is twice the budget, and the systematic part still builds up through C2 when the trim starts.
      - high

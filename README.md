@@ -39,23 +39,25 @@ The demodulator core is drawn (layout/demod_core.tcl, picture in doc/demod_core_
 channel bench simulates its extraction; the other blocks are schematics (xschem leaves and SPICE upper
 levels, kit models). signoff's table labels the channel's rows "on the schematic", because not every
 block of the channel has a layout, while its notes list every cell that was simulated from a netlist
-and demod_core is not among them. The channel's figures come from one whole `signoff run
-signoff/pewphasepixel.toml` of this tree (its spec/table.md and the benches' logs), the run that `.ci/run`
-repeats, unless a row says otherwise.
+and demod_core is not among them. The channel's figures come from the whole `signoff run
+signoff/pewphasepixel.toml` that `.ci/run` made on a clean clone of this tree (its spec/table.md and
+the benches' logs), unless a row says otherwise.
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
 | magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 49.79 | 46.00 | 57.69 | core extracted | met |
 | dc_independence (dB, 20 against 500 nA) | within 3 | -1.90 | -1.75 | -1.50 | core extracted | met |
-| settling (cycles to 5%) | 60 to 130 | 69 | 85 | 64 | core extracted | met |
-| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 0.975 (39 of 40) | | core extracted | met |
-| offset_before_trim (sigma, stretch) | reported | | 7.20 mV | | core extracted | measured |
+| settling (cycles to 5%) | 60 to 130 | 69 | 84 | 64 | core extracted | met |
+| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 0.95 (38 of 40) | | core extracted | met, with no margin |
+| offset_before_trim (sigma, stretch) | reported | | 7.18 mV | | core extracted | measured |
+| codes_match_i, codes_match_q (40 samples at ss, project rows) | 1 | | 1 in every sample | | core extracted | met |
 | comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | schematic | met |
 | ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | met |
 | amplifier_phase_margin (deg) | at least 50 | 105.9 | 107.5 | 101.8 | schematic | met |
 | buffer_phase_margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | schematic buffer | met |
 | bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | met |
 | supply_current (uA, trim idle) | at most 30 | 11.47 | | | core extracted | met |
+| comparator_reset (V, CMP after the power-up reset, project row) | -0.1 to 0.1 | 2.1e-9 | 5.1e-10 | 3.3e-8 | core extracted | met |
 | depth_noise (stretch, estimate from .noise) | at most 0.05% | 0.0291 | 0.0301 | 0.0294 | schematic front end | met |
 | signal_offset (mV, project row) | at most 3 | 3.17 | 1.58 | 6.65 | core extracted (as load) | missed at tt and ff, pending |
 | highpass_corner (Hz, project row) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | met |
@@ -63,25 +65,47 @@ repeats, unless a row says otherwise.
 | model_agreement, logic and flow rows | | | | | | not built yet |
 
 The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in SIGNOFF PASS: DRC and
-LVS clean, its sampling gain 0.977, 0.961 and 0.979 (at least 0.9) and its settling 73, 75 and 71 cycles
-at tt, ss and ff, all on the extraction, and its planted fault (a C2 unit left off its net) caught by
-LVS.
+LVS clean, its sampling gain 0.976, 0.959 and 0.978 for I (at least 0.9) and its settling 73, 74 and 71
+cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2 unit left off its net)
+caught by LVS.
 
 Drawing the core raised the signal offset, because C1's node as drawn carries 13.4 fF against the
 5 fF estimate (doc/failures.md). The noise estimate adds the photodiode's shot noise, the sampler's
 folding and kT/C to .noise runs of the photoreceptor and the OTA on their loads, because .noise finds
-no operating point with the feedback element in the circuit. After the trim one of the 40 samples (sample 27)
-sits 2.46 mV from VREF; the other 39 are within 1.99 mV. Outside CI, `make crossings` runs each block's bench at five
-crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, schematic core):
-every recovery met the 100 ms bound, the slowest 54.3 ms after a drop from 500 to 20 nA.
+no operating point with the feedback element in the circuit. After the trim two of the 40 samples
+miss (sample 27 at 2.19 mV and sample 32 at 3.02 mV, both with every search at code 0 and 13 to 18 mV
+of offset before it), so trim_yield holds at its limit; the trim bench runs its comparator at reltol
+1e-4 because its decisions moved with the solver's tolerances (doc/failures.md). Outside CI, `make
+crossings` runs each block's bench at five crossings of the ranges and the channel's power-up and
+light steps (doc/crossings.md, schematic core): every recovery met the 100 ms bound, the slowest 54.3
+ms after a drop from 500 to 20 nA.
 
-`.ci/run` on a clean clone of this tree took 32.9 minutes on 8 cores (34.8 minutes on the tree before
-the last layout-script cleanup, same figures), with both configurations run side by side: the
-channel's spec group took 1968 s and the core's configuration finished within the first 10 minutes. That is over the 30 minutes aimed at, because the core's extraction makes the channel runs
-about 1.5 times slower than before (about 255 CPU minutes for the channel and 27 for the core's bench,
-read from a run that shared the machine). The longest benches are the 40 trim samples at ss and the magnitude
-runs. The design failures met so far are in doc/failures.md, the review findings and their runs in
-doc/design_review.rst, and everything not yet met or built in signoff/pending.
+## CPU time
+
+`.ci/run` prints its CPU and wall time last. On a clean clone of this tree it printed "CI time: 232.8 CPU minutes (13838 s user, 129 s system), 36.0 wall minutes on 8 cores", with
+the channel's configuration on 7 cores and the core's on one. That is over the 180 CPU minutes that
+keep a 2-core CI machine under its 120-minute stop, and over the 30 wall minutes aimed at on 8 cores.
+Each bench's share, from `signoff sim` runs of that bench alone or with two to six other runs on the
+machine (user CPU of `/usr/bin/time`), is below. The same work timed that way adds up to about 172
+CPU minutes, so eight runs at once on this machine cost about a third more CPU than the same runs
+one at a time.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| trim | 40 samples at ss | 102.9 (154 s a sample) |
+| magnitude | tt, ss, ff | 25.5 |
+| amp_loop | tt, ss, ff | about 18 (354 s at tt) |
+| comparator | 40 samples at tt | 8.7 |
+| core (demod_core.toml) | tt, ss, ff | 7.4 |
+| settling | tt, ss, ff | 6.9 |
+| offset_dac | 20 samples at ss | 1.8 |
+| supply, buffer_loop, noise, ota, startup and the start-up fault | | under 1 |
+
+The trim's reltol of 1e-4 costs about 40 of the trim's minutes (97 s a sample at the default). The
+next cuts are a start nearer the settled point, once the systematic offset is removed at its source,
+so the trim needs fewer LO cycles before it. The design failures met so far are in doc/failures.md,
+the review findings and their runs in doc/design_review.rst, and everything not yet met or built in
+signoff/pending.
 
 ## Tools
 

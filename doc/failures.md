@@ -344,3 +344,11 @@ the samples that were marginal before (design review R29): sample 27 at 2.19 mV 
 3.02 mV after the trim, both with every search at code 0 and offsets of 13 to 18 mV before it, beyond
 the DAC's reach. Sample 32 had ended at 1.98 mV at the default tolerances. The yield rests on no
 margin now, which the offsets cut at their source will restore.
+
+The cuts above and the trim's tolerances together leave `.ci/run` at 232.8 CPU minutes and 36.0 wall
+minutes on 8 cores, on a clean clone of the tree that carries them. The benches timed one at a time
+add up to about 172 CPU minutes, of which the 40 trim samples take 103, and about 40 of those come
+from the trim's reltol of 1e-4. Eight runs at once cost about a third more CPU than the same runs one
+at a time on this machine. Not fixed. The trim can start after fewer LO cycles once the systematic
+offset that still builds up through C2 is removed at its source (design review R29), and that is the
+next lever.
