@@ -41,7 +41,7 @@ bpd PD 0 i={idc}*(1+{depth}*sin(2*pi*time/{period}))
 xamp VDD 0 PD VREF vamp VBN VBP VCN VCP VPR amplifier
 * amplifier output wiring to both samplers, as in the top
 cvamp vamp 0 10f
-xcore VDD 0 vamp lo1i lo1i_n lo2i lo2i_n lo1q lo1q_n lo2q lo2q_n OUTI OUTQ
+xcore VDD 0 vamp lo1i lo1i_late lo2i lo2i_late lo1q lo1q_late lo2q lo2q_late OUTI OUTQ
 + VBN VBP VCN VCP code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo demod_core
 cli OUTI 0 2p
 clq OUTQ 0 2p
@@ -50,7 +50,8 @@ rcode_hi VDD code_hi 1k
 rcode_lo code_lo 0 1k
 
 * LO phases: all four held high through the operating point, then PHI1I, PHI1Q, PHI2I, PHI2Q
-* a quarter period apart, each through 1 kOhm into two kit inverters
+* a quarter period apart, each through 1 kOhm into kit inverters
+* as in the top, the complement from a third inverter
 vh1i h1i 0 pwl(0 {vdd} {thold} {vdd} {thold+tedge} 0)
 vp1i p1i h1i pulse(0 {vdd} {thold+1u} {tedge} {tedge} {phw} {period})
 r1i p1i phi1i_in 1k
@@ -65,12 +66,16 @@ vp2q p2q h2q pulse(0 {vdd} {thold+1u+3*period/4} {tedge} {tedge} {phw} {period})
 r2q p2q phi2q_in 1k
 xlo1ia phi1i_in 0 0 VDD VDD lo1i_n sky130_fd_sc_hd__inv_1
 xlo1ib lo1i_n 0 0 VDD VDD lo1i sky130_fd_sc_hd__inv_1
+xlo1ic lo1i 0 0 VDD VDD lo1i_late sky130_fd_sc_hd__inv_1
 xlo2ia phi2i_in 0 0 VDD VDD lo2i_n sky130_fd_sc_hd__inv_1
 xlo2ib lo2i_n 0 0 VDD VDD lo2i sky130_fd_sc_hd__inv_1
+xlo2ic lo2i 0 0 VDD VDD lo2i_late sky130_fd_sc_hd__inv_1
 xlo1qa phi1q_in 0 0 VDD VDD lo1q_n sky130_fd_sc_hd__inv_1
 xlo1qb lo1q_n 0 0 VDD VDD lo1q sky130_fd_sc_hd__inv_1
+xlo1qc lo1q 0 0 VDD VDD lo1q_late sky130_fd_sc_hd__inv_1
 xlo2qa phi2q_in 0 0 VDD VDD lo2q_n sky130_fd_sc_hd__inv_1
 xlo2qb lo2q_n 0 0 VDD VDD lo2q sky130_fd_sc_hd__inv_1
+xlo2qc lo2q 0 0 VDD VDD lo2q_late sky130_fd_sc_hd__inv_1
 
 .control
 save VDD OUT VREF IN OTA_OUT FEEDBACK xdut.virtual xdut.xnetwork.xpseudo.middle xdut.xnetwork.xpseudo.well xdut.xnetwork.xpseudo.gate xdut.xnetwork.xpseudo.shifted xdut.xnetwork.xpseudo.unit @m.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]

@@ -13,17 +13,24 @@ xbias VDD VSS vbn vbp vcn vcp bias
 xprb VDD VSS vbn vpr pseudo_res_bias
 
 * LO drivers: each phase and its complement, both from kit inverters
+* The complement is taken after the phase, from a third inverter, so each switch's nfet opens
+* before its dummies turn on. Taken from the first inverter it led by one gate delay, and the
+* early dummies left 0.13 mV on C2 every cycle, which C2 built up to about +4 mV at tt.
 xlo1ia PHI1I VSS VSS VDD VDD lo1i_n sky130_fd_sc_hd__inv_1
 xlo1ib lo1i_n VSS VSS VDD VDD lo1i sky130_fd_sc_hd__inv_1
+xlo1ic lo1i VSS VSS VDD VDD lo1i_late sky130_fd_sc_hd__inv_1
 xlo2ia PHI2I VSS VSS VDD VDD lo2i_n sky130_fd_sc_hd__inv_1
 xlo2ib lo2i_n VSS VSS VDD VDD lo2i sky130_fd_sc_hd__inv_1
+xlo2ic lo2i VSS VSS VDD VDD lo2i_late sky130_fd_sc_hd__inv_1
 xlo1qa PHI1Q VSS VSS VDD VDD lo1q_n sky130_fd_sc_hd__inv_1
 xlo1qb lo1q_n VSS VSS VDD VDD lo1q sky130_fd_sc_hd__inv_1
+xlo1qc lo1q VSS VSS VDD VDD lo1q_late sky130_fd_sc_hd__inv_1
 xlo2qa PHI2Q VSS VSS VDD VDD lo2q_n sky130_fd_sc_hd__inv_1
 xlo2qb lo2q_n VSS VSS VDD VDD lo2q sky130_fd_sc_hd__inv_1
+xlo2qc lo2q VSS VSS VDD VDD lo2q_late sky130_fd_sc_hd__inv_1
 
 * samplers and buffers
-xcore VDD VSS vamp lo1i lo1i_n lo2i lo2i_n lo1q lo1q_n lo2q lo2q_n OUTI OUTQ
+xcore VDD VSS vamp lo1i lo1i_late lo2i lo2i_late lo1q lo1q_late lo2q lo2q_late OUTI OUTQ
 + vbn vbp vcn vcp di4 di3 di2 di1 di0 dq4 dq3 dq2 dq1 dq0 demod_core
 
 * trim code drivers
