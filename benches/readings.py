@@ -152,6 +152,7 @@ def trim_figures(decisions, values, limit_mv=2.0):
         rows = [(row["code_q"] if selq else row["code_i"], row["cmp"])
                 for row in decisions if row["selq"] == selq and row["swap"] == swap]
         figures[f"code_{name}"] = sar_result(rows, swap)
+    figures["rail_searches"] = sum(figures[f"code_{name}"] in (0, 31) for _, _, name in TRIM_PASSES)
     for channel in ("i", "q"):
         averages[channel] = rounded_average(figures[f"code_{channel}_straight"], figures[f"code_{channel}_swapped"])
         held = values.get(f"code_{channel}")

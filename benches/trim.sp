@@ -10,14 +10,15 @@ trim: SAR offset trim of I and Q by trim_sar in d_cosim, DC light, LO running
 .param idc=20n
 ipd PD 0 dc {idc}
 
-* trim timing: the LO starts at 6 us, the trim after 60 cycles, readings 0.5 us before PHI1I rises
-* Starting at cycle 60 rather than 200 holds the sign-off's CPU budget. About 0.3 mV of the C1/C2
-* start-up is still settling then (drift_before_10cycle_mv), inside the trim's 2 mV.
+* trim timing: the LO starts at 6 us, the trim after 40 cycles, readings 0.5 us before PHI1I rises
+* The samplers' own charge no longer builds up on C2, but the drawn core's LO wiring still adds
+* about 2.3 mV through C2 at tt. At cycle 40 about 0.5 mV of it is still to come, against 0.6 mV
+* at cycle 60 before the LO complements were taken late; both drifts are printed.
 * The run starts from the DC operating point, where the amplifier and every pA node of the
 * feedback element already sit where they settle, so it stands in for a user who waits the
 * datasheet's time after power-up or a light change. Those waits come from the power-up and
 * light-step runs of make crossings, which this bench does not repeat.
-.param cycles_before=60
+.param cycles_before=40
 .param tstart={6u + cycles_before*period + 1u}
 .param tclock={tstart - 5u}
 .param trimclocks=135
@@ -86,12 +87,14 @@ let vref_value = v(vref_src)[0]
 meas tran outi_before find v(outi) at=$&tbefore
 meas tran outq_before find v(outq) at=$&tbefore
 meas tran outi_drift find v(outi) at=$&tdrift
+meas tran outq_drift find v(outq) at=$&tdrift
 meas tran outi_after find v(outi) at=$&tafter
 meas tran outq_after find v(outq) at=$&tafter
 meas tran tdone when v(done)=$&half rise=1
 let offset_before_mv = (outi_before - vref_value)*1e3
 let offset_before_q_mv = (outq_before - vref_value)*1e3
 let drift_before_mv = (outi_before - outi_drift)*1e3
+let drift_before_q_mv = (outq_before - outq_drift)*1e3
 let offset_after_i_mv = (outi_after - vref_value)*1e3
 let offset_after_q_mv = (outq_after - vref_value)*1e3
 let done_to_reading_us = (tafter - tdone)*1e6
@@ -99,6 +102,7 @@ let trim_time_us = (tdone - tstart)*1e6
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_before_q_mv = $&offset_before_q_mv"
 echo "drift_before_10cycle_mv = $&drift_before_mv"
+echo "drift_before_q_10cycle_mv = $&drift_before_q_mv"
 echo "offset_after_i_mv = $&offset_after_i_mv"
 echo "offset_after_q_mv = $&offset_after_q_mv"
 echo "done_to_reading_us = $&done_to_reading_us"

@@ -170,6 +170,17 @@ def test_trim_figures_pass_and_codes_match():
     assert figures["codes_match_i"] == 1 and figures["codes_match_q"] == 1
     assert figures["trimmed_ok"] == 1
     assert figures["offset_after_worst_mv"] == pytest.approx(1.9)
+    assert figures["rail_searches"] == 0
+
+
+def test_trim_counts_searches_that_end_at_either_rail():
+    searches = dict(SEARCHES)
+    searches[(0, 0)] = [(16, 0), (24, 0), (28, 0), (30, 0), (31, 0)]
+    searches[(1, 1)] = [(16, 0), (8, 0), (4, 0), (2, 0), (1, 0)]
+    values = {"code_i": 25, "code_q": 13, "offset_after_i_mv": 0.0, "offset_after_q_mv": 0.0, "unknown_bits": 0}
+    figures = readings.trim_figures(_decisions(searches), values)
+    assert figures["code_i_straight"] == 31 and figures["code_q_swapped"] == 0
+    assert figures["rail_searches"] == 2
 
 
 def test_trim_fails_on_either_output_in_both_orders():
