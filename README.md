@@ -6,6 +6,8 @@ amplified by 50 in a capacitive-feedback amplifier, sampled at two LO phases a q
 C1/C2 integrators, and driven off the pixel as I and Q by two unity-gain buffers with 5-bit offset DACs.
 A SAR trim sets both DACs once, with DC light, through a StrongARM comparator whose inputs are swapped
 for a second search so that its own offset cancels.
+The [datasheet](doc/datasheet.md) describes the macro for its users: ports, operation, the trim
+sequence and its waits, and the results with their plots.
 
 ```
  PD --[photoreceptor]--Cin--[OTA, Cf, pseudo-R]--vamp--[S1 C1 S2 C2]--[buffer I + DAC]-- OUTI

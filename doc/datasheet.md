@@ -1,0 +1,149 @@
+# PewPhasePixel datasheet (draft)
+
+PewPhasePixel is one lock-in pixel channel on SKY130, delivered as a trimmed hard macro. It takes the
+photocurrent of an n-well photodiode (20 to 500 nA of DC light carrying a small 10 kHz modulation)
+and gives the in-phase and quadrature parts of that modulation as two voltages about VREF. A log
+photoreceptor compresses the photocurrent, a capacitive-feedback amplifier with a gain of 50 removes
+the DC level, and two sampled integrators hold the amplifier's output at two LO phases a quarter
+period apart. Two unity-gain buffers drive OUTI and OUTQ off the pixel. Each buffer has a 5-bit
+offset DAC, which an on-chip SAR trim sets once, with DC light, through a StrongARM comparator. The
+comparator's inputs are swapped for a second search and the two codes are averaged, so its own
+offset cancels.
+
+The magnitude of the modulation is sqrt(I^2 + Q^2), with I and Q taken as half the difference of
+the settled outputs with the modulation at 0 and 180 degrees. With 1.5% depth at 20 nA the macro gives about 50 mV of magnitude at
+typical (at least 30 mV at every corner), and nearly the same at 500 nA.
+
+![Demodulator core as drawn](demod_core_layout.png)
+
+The demodulator core (C1 and C2 of both channels with their switches and buffers) is drawn in Magic
+and every channel figure below simulates its extraction. The other blocks are schematics.
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog blocks and the trim logic |
+| PD | analog in | 0.5 to 1.3 V | photodiode cathode, characterised with 1 pF to VSS |
+| VREF | analog in | 0.6 V | reference of the amplifier and the outputs, draws no DC current (characterised through 1 kOhm) |
+| PHI1I, PHI2I, PHI1Q, PHI2Q | digital in | VDD | four non-overlapping LO phases at 10 kHz, each about 24% high |
+| TRIM_CLK | digital in | VDD | trim clock, 1 MHz, may stop while the trim is idle |
+| TRIM_RST_N | digital in | VDD | active-low reset, pulsed low once at power-up and then held high |
+| TRIM_START | digital in | VDD | a rising edge starts a trim, held low when idle |
+| TRIM_DONE | digital out | VDD | high from the end of a trim until the next start |
+| CODE_I[4:0], CODE_Q[4:0] | digital out | VDD | DAC codes, offset binary (16 is zero offset), held after the trim |
+| OUTI, OUTQ | analog out | VREF +/- 100 mV | I and Q, each for a load of 2 pF |
+
+The SPICE top (spice/pewphasepixel.spice) brings the trim logic's signals out as ports, because our
+benches co-simulate trim_sar beside it in ngspice. A user of the macro sees only the ports above.
+
+## Operation
+
+### LO phases
+
+The LO phases follow in the order PHI1I, PHI1Q, PHI2I, PHI2Q, a quarter period apart, so each Q phase
+is its I phase delayed by 90 degrees. I is sampled onto C1 while PHI1I is high and held at its
+falling edge, and PHI2I then shares C1 onto C2 (32 times C1). Q works the same way with PHI1Q and
+PHI2Q. The phases must never overlap. Our benches drive each phase high for 23.5 us of the 100 us
+period, with 2 ns edges through 1 kOhm, which leaves 1.5 us between consecutive phases.
+
+Each output moves towards the sampled value by a fixed share of the difference in every LO cycle
+(about 1/25 on the drawn core, design review R3), so a change of the modulation settles to 5% in 64
+to 84 cycles (settling row in Results). Our benches read the outputs at least 200 cycles (20 ms)
+after the modulation starts or its phase changes.
+
+### Power-up and waits
+
+After VDD is up, TRIM_RST_N is pulsed low once. Reset sets both codes to 16, which is zero offset,
+and keeps them there until a trim. The amplifier's feedback element has a high-pass corner of 38 to
+68 Hz and recovers slowly from a step, so the macro needs a wait before its outputs are valid:
+
+| Event | Wait before TRIM_START and before readings are valid |
+|---|---|
+| VDD reaches its value | 100 ms |
+| a change of the DC light level | 100 ms |
+
+The 100 ms bound comes from the power-up and light-step runs of `make crossings` (doc/crossings.md).
+Every case recovered to within 1 mV of its final value inside the bound, the slowest after a drop
+from 500 to 20 nA (54.3 ms). Note that these runs used the schematic core. The full runs on the
+extracted core have not been made yet.
+
+### Trim sequence
+
+The trim runs with the LO running and DC light only (no modulation), after the wait above, so the
+charge injection of the samplers is trimmed out along with the amplifier's and the buffers' offsets.
+
+1. Pulse TRIM_RST_N low once after power-up, then hold it high.
+2. Run TRIM_CLK at 1 MHz. It must run for at least three cycles with TRIM_START low after reset and
+   before every rising edge of TRIM_START. The start synchroniser resets to ones, so a TRIM_START that
+   is already high when reset ends, or rises before the clock has run, starts nothing.
+3. Raise TRIM_START. The logic runs four 5-bit searches in turn (I straight, I swapped, Q straight,
+   Q swapped), 20 decisions in all. Each decision takes six clocks. The trial code is applied and
+   the buffer settles for two clocks, the trim mux samples the output and VREF for two, opens for
+   one, and the comparator is strobed in the sixth.
+4. TRIM_DONE rises about 123 clock cycles after the rising edge of TRIM_START, 123 us at 1 MHz
+   (trim_time_us of the trim bench at ss in the sign-off run of main at abb6f4b). CODE_I and CODE_Q
+   then hold the rounded average of each channel's straight and swapped codes, and TRIM_DONE stays
+   high until the next start.
+
+TRIM_START may return low once the trim has started. TRIM_CLK must run until TRIM_DONE rises and may
+stop after that. The codes hold as long as VDD stays up and TRIM_RST_N stays high, so a new trim is
+needed after every power-up.
+
+## Results
+
+The figures below are those of the project's results table in the README. They come from the whole
+sign-off run (`signoff run signoff/pewphasepixel.toml`) that the CI script made on a clean clone of
+the tree, labelled "CI" below. The Netlist column says where each figure comes from. "Core extracted"
+means the channel with the drawn core's extraction and the other blocks as schematics, and
+"schematic" means schematics only. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
+passives) and ff (1.98 V, 70 C, low passives).
+
+| Row | Limit | tt | ss | ff | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|
+| Magnitude at 20 nA, 1.5% depth (mV) | at least 30 | 49.79 | 46.00 | 57.69 | core extracted | CI | met |
+| Magnitude at 20 nA against 500 nA (dB) | within 3 | -1.90 | -1.75 | -1.50 | core extracted | CI | met |
+| Settling of I to 5% (LO cycles) | 60 to 130 | 69 | 84 | 64 | core extracted | CI | met |
+| Trim yield, I and Q within 2 mV (40 samples at ss) | at least 0.95 | | 0.95 (38 of 40) | | core extracted | CI | met, with no margin |
+| Offset before trim, sigma (40 samples at ss) | reported | | 7.18 mV | | core extracted | CI | measured |
+| Held codes equal the rounded average (40 samples at ss) | 1 | | 1 in every sample | | core extracted | CI | met |
+| Comparator offset, sigma (40 samples) (mV) | at most 3 | 1.37 | | | schematic | CI | met |
+| OTA open-loop gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | CI | met |
+| Amplifier phase margin (deg) | at least 50 | 105.9 | 107.5 | 101.8 | schematic | CI | met |
+| Buffer phase margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | schematic buffer | CI | met |
+| Bias start-up (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | CI | met |
+| Supply current, trim idle (uA) | at most 30 | 11.47 | | | core extracted | CI | met |
+| Comparator output after power-up reset (V) | -0.1 to 0.1 | 2.1e-9 | 5.1e-10 | 3.3e-8 | core extracted | CI | met |
+| Input-referred depth noise at 20 nA in 80 Hz (%) | at most 0.05 (stretch) | 0.0291 | 0.0301 | 0.0294 | schematic front end | CI | met, an estimate from .noise |
+| Signal offset, modulation against DC light only (mV) | at most 3 | 3.17 | 1.58 | 6.65 | core extracted (as load) | CI | missed at tt and ff |
+| High-pass corner of the amplifier (Hz) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | CI | met |
+| Offset DAC monotonic (20 samples at ss) | 1 | | 1 in every sample | | schematic | CI | met |
+
+A start-up of 0 us at ff means that the bias current was within 5% of its final value before VDD
+reached 90%. The two trim samples that miss end at 2.19 mV (sample 27) and 3.02 mV (sample 32) on Q,
+both with 13 to 18 mV of offset before the trim. The signal offset is the amplifier's DC shift when
+the modulation is on, which the DC-light trim cannot remove, and it is still open (doc/failures.md).
+
+No figure comes from the model yet. The real-number model is not written, so the model rows (its
+magnitude against the transistors, and the phase sweep) are not built. The trim logic's
+self-checking bench and its reset test are not built either, and the flow rows of the trim logic
+were not part of the CI run above.
+
+The drawn core's own configuration (`signoff run signoff/demod_core.toml`) is DRC and LVS clean. On
+its extraction the sampling gain of I is 0.976, 0.959 and 0.978 (at least 0.9) and its settling 73,
+74 and 71 cycles at tt, ss and ff.
+
+## Plots
+
+The plots are made by `python3 scripts/plots.py RUN_FOLDER --run "..."` from a sign-off run folder
+(its spec/values.csv and the benches' logs). Those below come from the sign-off run of main at
+abb6f4b, which printed the same figures as the table, and each plot's title names its run and
+netlist.
+
+![Magnitude at 20 and 500 nA at each corner](datasheet_magnitude.png)
+
+![Settling of I at each corner](datasheet_settling.png)
+
+![Offset of I and Q before and after the trim, 40 samples at ss](datasheet_trim_offset.png)
+
+![OTA and amplifier gain, high-pass corner and phase margin by corner](datasheet_amplifier.png)
