@@ -21,11 +21,11 @@ module model_bench;
     parameter real MODULATION_HZ = 10.0e3;
     parameter integer PHASES = 1;
 
-    // as in the transistor bench: flip at a zero crossing, readings 204 cycles after the start
-    // and after the flip, 0.5 us before PHI1I rises
-    parameter real FLIP_NS = 20.5e6;
-    parameter real FIRST_READING_NS = 20.4055e6;
-    parameter real SECOND_READING_NS = 40.9055e6;
+    // as in the transistor run: flip at a rising zero crossing, readings 200 cycles after the
+    // start and after the flip, 0.5 us before PHI1I rises
+    parameter real FLIP_NS = 20.1e6;
+    parameter real FIRST_READING_NS = 20.0055e6;
+    parameter real SECOND_READING_NS = 40.1055e6;
 
     parameter real STEP_NS = 250.0;
 
