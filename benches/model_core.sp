@@ -29,18 +29,22 @@ vp2q p2q h2q pulse(0 {vdd} {thold+1u+3*period/4} {tedge} {tedge} {phw} {period})
 r2q p2q phi2q_in 1k
 xlo1ia phi1i_in 0 0 VDD VDD lo1i_n sky130_fd_sc_hd__inv_1
 xlo1ib lo1i_n 0 0 VDD VDD lo1i sky130_fd_sc_hd__inv_1
+xlo1ic lo1i 0 0 VDD VDD lo1i_late sky130_fd_sc_hd__inv_1
 xlo2ia phi2i_in 0 0 VDD VDD lo2i_n sky130_fd_sc_hd__inv_1
 xlo2ib lo2i_n 0 0 VDD VDD lo2i sky130_fd_sc_hd__inv_1
+xlo2ic lo2i 0 0 VDD VDD lo2i_late sky130_fd_sc_hd__inv_1
 xlo1qa phi1q_in 0 0 VDD VDD lo1q_n sky130_fd_sc_hd__inv_1
 xlo1qb lo1q_n 0 0 VDD VDD lo1q sky130_fd_sc_hd__inv_1
+xlo1qc lo1q 0 0 VDD VDD lo1q_late sky130_fd_sc_hd__inv_1
 xlo2qa phi2q_in 0 0 VDD VDD lo2q_n sky130_fd_sc_hd__inv_1
 xlo2qb lo2q_n 0 0 VDD VDD lo2q sky130_fd_sc_hd__inv_1
+xlo2qc lo2q 0 0 VDD VDD lo2q_late sky130_fd_sc_hd__inv_1
 
 * codes at 16, each bit through 1 kOhm
 rcode_hi VDD code_hi 1k
 rcode_lo code_lo 0 1k
 
-xdut VDD 0 VAMP lo1i lo1i_n lo2i lo2i_n lo1q lo1q_n lo2q lo2q_n OUTI OUTQ
+xdut VDD 0 VAMP lo1i lo1i_late lo2i lo2i_late lo1q lo1q_late lo2q lo2q_late OUTI OUTQ
 + VBN VBP VCN VCP code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo demod_core
 cli OUTI 0 2p
 clq OUTQ 0 2p

@@ -128,7 +128,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The model cannot see the extracted core's coupling, so model_agreement fails while magnitude passes.
      - medium
      - The model takes its sampling gain and a from a run of the drawn core.
-     - The drawn core's bench (core) prints the sampling gain and a of I and Q with a sine at vamp, ready for the model to read. The model is not built yet (pending model).
+     - The model bench runs two 50-cycle runs of the drawn core with a sine at vamp (benches/model_core.sp) and fits the sampling gain and a of I and Q from them; at tt it took g = 0.978 and a = 0.039 for I, and model.error_pct read 3.14% (model 51.36 mV against 49.79 mV on the transistors, ``signoff sim signoff/pewphasepixel.toml model --corner tt``). model_agreement at every corner comes from the CI run.
    * - R23
      - At the low rail a following element stays at its saturation current, holding OUT at VSS for about 175 ms after a 25-fold light drop.
      - high
@@ -183,7 +183,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - trim_sar's start synchroniser reset to 0, so a TRIM_START high through reset started a trim.
      - medium
      - The synchroniser resets to ones; the datasheet will state three TRIM_CLK cycles with TRIM_START low after reset and before each rising edge.
-     - One Icarus run of trim_sar (a throwaway testbench, not kept): TRIM_START high through reset gave no strobe, a start raised before the first clock after reset gave none, and starts one and three clocks after reset each gave 20 strobes; the old logic gave 20 strobes in all four cases. The logic's self-checking bench that keeps these cases is not built yet (pending logic_bench).
+     - One Icarus run of trim_sar (a throwaway testbench, not kept): TRIM_START high through reset gave no strobe, a start raised before the first clock after reset gave none, and starts one and three clocks after reset each gave 20 strobes; the old logic gave 20 strobes in all four cases. The trim_logic bench keeps six start cases, among them TRIM_START held high through reset (no trim), raised in the first clock after reset (no trim) and in the third (a full trim of 20 strobes); it printed failures = 0 (``signoff sim signoff/pewphasepixel.toml trim_logic``).
    * - R34
      - The trim bench's output bridge drove an unknown bit to 0 V, so it read as a clean 0.
      - medium
@@ -193,7 +193,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - A yield-only logic bench lets a one-LSB logic slip through.
      - medium
      - The logic bench compares each code exactly with a floor-search reference.
-     - Not built yet (pending logic_bench).
+     - trim_logic compares every held code exactly with a floor-search reference, noise off, over 6 cases worked out by hand and 1000 seeded trials, and counts the yield with noise on apart; failures = 0. With the +1 of the half-up average dropped (tests/faults/trim_logic_half_up.patch) it printed failures = 882 while both yields stayed at 1.0000 and 0.9525, and that fault is a [[fault]] of the channel's configuration.
    * - R36
      - The comparator's output latch had no reset and started metastable, drawing up to 134 uA.
      - low

@@ -290,6 +290,34 @@ Fix: the trim bench carries reltol 1e-4, which alone reproduced the decisions an
 set at half its cost, and the CPU budget counts it. A 5 us maximum step saved 6% at the tight
 tolerances and moved no code, so the step stays at 1 us.
 
+## Samplers' charge built up on C2
+With no mismatch the outputs sat +6.45, +5.24 and +6.78 mV from VREF before the trim at tt, ss and
+ff, I and Q alike, and still rose by about 0.2 mV per 10 cycles when the trim started at cycle 60
+(design review R29). A scratch deck with the schematic core at tt, reltol 1e-4, read C1 and C2 around
+each switch edge. S1 left C1 1.01 mV low when it opened, and S2 left C2 0.13 mV high every cycle.
+C2 keeps a per-cycle error and divides it by a (1/25 to 1/28), so the 0.13 mV grew to about +4 mV
+on C2 with a time constant of about 28 cycles, and the output was still 2.8 mV above VREF and rising
+at cycle 99.
+
+Cause: the complement of each LO phase came from the first of the two kit inverters, so it led the
+phase by one gate delay. Each sampler's nfet dummies turned on while its main nfet was still on, and
+their charge was drawn through the closing switch from both sides instead of from the held node.
+
+Fix: each complement now comes from a third kit inverter driven by the phase, so the main nfet
+opens first and then its dummies take their half of the channel charge from the node they sit on.
+The same scratch deck then read -0.25 mV on C1, -0.007 mV on C2 per cycle and 0.16 mV of build-up
+over 99 cycles. On the drawn core the nominal trim bench (`signoff sim signoff/pewphasepixel.toml
+trim --corner tt,ss,ff --samples 0`, trim after 60 cycles) read +1.51, +1.32 and +1.13 mV before the
+trim at tt, ss and ff. The core's and amp_loop's benches drive the samplers the same way.
+
+Not fixed: on the drawn core about 2.3 mV still builds up through C2 at tt, from -0.94 mV at cycle 0
+to +1.43 mV at cycle 70 (a scratch deck reading the outputs every few cycles). The extraction gives
+PHI2I 0.29 fF and PHI2IB 0.13 fF to C2 of I, and PHI1IB 0.17 fF against PHI1I 0.14 fF to C1, so
+the drawn LO wiring kicks the held nodes unevenly and S1 now leaves C1 0.73 mV high. Balancing
+those couplings in the layout is the next step for R29. Two benches that differ only in their trim
+fixture read 1.51 and 1.35 mV at the same instant at tt, so drifts of a few tens of uV over 10
+cycles lie inside the solver's own scatter (design review R30).
+
 ## Speed changes checked against the figures
 The magnitude, settling and core benches were cut in CPU time toward per-corner targets of 360, 150
 and 150 s (design review R9 and R28). Every change was checked once on its own bench at tt, ss and ff,
@@ -345,10 +373,32 @@ the samples that were marginal before (design review R29): sample 27 at 2.19 mV 
 the DAC's reach. Sample 32 had ended at 1.98 mV at the default tolerances. The yield rests on no
 margin now, which the offsets cut at their source will restore.
 
-The cuts above and the trim's tolerances together leave `.ci/run` at 232.8 CPU minutes and 36.0 wall
-minutes on 8 cores, on a clean clone of the tree that carries them. The benches timed one at a time
-add up to about 172 CPU minutes, of which the 40 trim samples take 103, and about 40 of those come
-from the trim's reltol of 1e-4. Eight runs at once cost about a third more CPU than the same runs one
-at a time on this machine. Not fixed. The trim can start after fewer LO cycles once the systematic
-offset that still builds up through C2 is removed at its source (design review R29), and that is the
-next lever.
+The cuts above and the trim's tolerances together left `.ci/run` at 232.8 CPU minutes and 36.0 wall
+minutes on 8 cores, on a clean clone of the tree that carried them. The benches timed one at a time
+then added up to about 172 CPU minutes, of which the 40 trim samples took 103, and the gap was put
+down to eight runs at once costing a third more. That was wrong. The same settling run at tt took
+197 CPU s alone, 170 to 189 s as one of four copies at once and 165 to 201 s as one of eight, so
+the number of runs at once does not move it. It does move with the time of day on this shared
+machine: the same run on the same tree took 137 s in the earlier timing, and 246 s later on the
+same day as the runs above. Per-bench shares are therefore taken from one whole run.
+
+One whole `signoff run -j 5 signoff/pewphasepixel.toml` of that tree took 12526 CPU s (208.8
+minutes) and gave, in wall minutes of its runs (about equal to CPU, five at once on eight cores):
+trim 143.2 for 40 samples, magnitude 30.7, amp_loop 26.0, comparator 11.4, settling 8.7, offset_dac
+2.6 and under 1 for the rest.
+
+Two more attempts at the trim, which costs most, were tried and dropped:
+
+- The LO cycles before the trim at the default tolerances and only the trim at reltol 1e-4 (ngspice
+  `stop`, `option reltol=1e-4`, `resume`). Two samples at ss took 110 against 187 CPU s a sample,
+  but the offsets before the trim moved by 0.17, 0.14, 0.26 and 0.85 mV, and the held Q codes of
+  both samples moved by one LSB (3 to 2 and 15 to 16). The state that the trim starts from is not
+  converged at the default tolerances, so the whole run keeps reltol 1e-4.
+- The tolerances proposed for the signal-offset bench (reltol 1e-4, abstol 1e-16, chgtol 1e-20,
+  vntol 1e-7), with the 1 us step and with a 5 us step. Neither sample had finished after 25 CPU
+  minutes, against about 3 at reltol 1e-4 alone, so they were stopped.
+
+The trim now starts after 40 LO cycles instead of 60, since the samplers' own charge no longer
+builds up on C2 (Samplers' charge built up on C2 above). Not fixed: the sign-off with the model,
+logic and flow benches is still over 180 CPU minutes; the README has the figure of the last
+clean-clone run.
