@@ -158,12 +158,12 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The sign-off cost at least 4 CPU hours, which a 2-core CI machine cannot finish within 120 minutes.
      - high
      - KLU in every transient deck but noise, settling read at cycle 200, core runs of 170 cycles, a 20 ns step and 10 halvings in the comparator search, the trim clock gated to the trim; the configurations share the cores without oversubscribing them, and .ci/run prints its CPU and wall minutes.
-     - .ci/run on a clean clone of this tree printed 232.8 CPU minutes and 36.0 wall minutes on 8 cores, over the 180 CPU minutes; the same benches timed one at a time add up to about 172 CPU minutes, so running eight at once costs about a third more here. Open. Each speed change was checked once against the figures it could move (doc/failures.md). The aim of 150 CPU minutes is missed, because the trim's tolerances of R32 cost about 35 CPU minutes; see the README for each bench's share.
+     - Open. .ci/run on a clean clone of 7f10252, with the model, logic and flow benches in, printed 267.8 CPU minutes and 38.1 wall minutes on 8 cores, over the 180 CPU minutes; the trim takes 135.5 of them (README, CPU time). Three attempts are recorded in doc/failures.md: the speed changes above (232.8 CPU minutes before the new benches), the LO cycles before the trim at the default tolerances (110 against 187 CPU s a sample, but offsets moved by up to 0.85 mV and two held codes by one LSB) and the signal-offset bench's tolerances (over 25 CPU minutes a sample). The trim now starts after 40 LO cycles (R29). The same settling run took 137 to 246 CPU s at different times on this shared machine, so the printed minutes move with its load.
    * - R29
      - The trim's reach is centred 6 mV from the offsets it trims, their spread is twice the budget, and the systematic part still builds up through C2 when the trim starts.
      - high
      - The systematic part removed at its source, the common random part cut to about 3.5 mV sigma, a settled start.
-     - Open. With the trim bench at reltol 1e-4 trim_yield reads 0.95 (38 of 40 at ss); samples 27 and 32 end at 2.19 and 3.02 mV with every search at code 0 and 13 to 18 mV before the trim (``signoff sim signoff/pewphasepixel.toml trim --corner ss``). offset_before_trim 7.18 mV sigma.
+     - Partly fixed. The LO complements now come from a third kit inverter, so each sampler's nfet opens before its dummies turn on; before that S2 left 0.13 mV on C2 every cycle (schematic core, doc/failures.md). The nominal offsets before the trim went from +6.45, +5.24 and +6.78 mV to +1.51, +1.32 and +1.13 mV at tt, ss and ff (``signoff sim signoff/pewphasepixel.toml trim --corner tt,ss,ff --samples 0``), still above the 1 mV aimed at. In the clean-clone CI run of 7f10252 trim_yield reads 1 (40 of 40 at ss), 1 of 80 searches ends at a rail, the worst output after the trim is 1.23 mV, and the offsets before it average +0.85 and +0.69 mV with sigmas of 5.66 and 5.87 mV (correlation 0.87), so the common random part is not yet cut. About 2.3 mV still builds up through C2 from the drawn LO wiring (PHI2I couples 0.29 fF and PHI2IB 0.13 fF to C2 of I), and the outputs drift by up to 0.25 mV over the 10 cycles before the trim at cycle 40, against the 0.05 mV of a settled start.
    * - R30
      - amp_loop's signal offset moves by several mV with the step and tolerances alone, because the defaults sit above the element's pA and fF scale.
      - high

@@ -29,11 +29,13 @@ railed output turns the element fully on.
 | spice/ | amplifier, demodulator core and top as SPICE subcircuits, and the n-well diode wrapper |
 | layout/ | demod_core.tcl, the Magic script that draws the demodulator core (`make layout` writes build/layout/) |
 | rtl/ | trim_sar, the trim logic in SystemVerilog |
-| benches/ | one ngspice deck per bench, and the readers of their run logs |
+| model/ | the channel's real-number model in SystemVerilog and its Icarus testbench |
+| flow/ | the trim logic's configuration and script for the stock OpenROAD flow (sky130hd) |
+| benches/ | one ngspice deck per bench, the model's and the trim logic's command benches, and the readers of their run logs |
 | signoff/ | the channel's sign-off configuration, the drawn core's own (demod_core.toml), the copy of the locked limits and the pending list |
-| scripts/ | the layout picture and the crossings runs |
+| scripts/ | the layout picture, the datasheet's plots and the crossings runs |
 | tests/ | tests of our own measurement code and netlists, their cases, and the planted faults |
-| doc/ | design review table, design failures, crossings, xschem netgen comparison, the layout picture |
+| doc/ | datasheet and its plots, design review table, design failures, crossings, xschem netgen comparison, the layout picture |
 
 ## Results
 
@@ -47,11 +49,11 @@ the benches' logs), unless a row says otherwise.
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
-| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 49.79 | 46.00 | 57.69 | core extracted | met |
-| dc_independence (dB, 20 against 500 nA) | within 3 | -1.90 | -1.75 | -1.50 | core extracted | met |
-| settling (cycles to 5%) | 60 to 130 | 69 | 84 | 64 | core extracted | met |
-| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 0.95 (38 of 40) | | core extracted | met, with no margin |
-| offset_before_trim (sigma, stretch) | reported | | 7.18 mV | | core extracted | measured |
+| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 51.26 | 46.33 | 57.78 | core extracted | met |
+| dc_independence (dB, 20 against 500 nA) | within 3 | -1.46 | -1.95 | -1.67 | core extracted | met |
+| settling (cycles to 5%) | 60 to 130 | 80 | 71 | 76 | core extracted | met |
+| trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 1 (40 of 40) | | core extracted | met |
+| offset_before_trim (sigma, stretch) | reported | | 5.66 mV | | core extracted | measured |
 | codes_match_i, codes_match_q (40 samples at ss, project rows) | 1 | | 1 in every sample | | core extracted | met |
 | comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | schematic | met |
 | ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | met |
@@ -60,59 +62,79 @@ the benches' logs), unless a row says otherwise.
 | bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | met |
 | supply_current (uA, trim idle) | at most 30 | 11.47 | | | core extracted | met |
 | comparator_reset (V, CMP after the power-up reset, project row) | -0.1 to 0.1 | 2.1e-9 | 5.1e-10 | 3.3e-8 | core extracted | met |
+| model_agreement (%, model against transistors at 20 nA) | at most 10 | 0.12 | 1.40 | 3.10 | model, and core extracted | met |
+| model_phase_sweep_magnitude (dB, stretch) | at most 0.5 | 0.0035 | 0.0137 | 0.0123 | model | met |
+| model_phase_sweep_phase (deg, stretch) | at most 3 | 0.011 | 0.046 | 0.041 | model | met |
 | depth_noise (stretch, estimate from .noise) | at most 0.05% | 0.0291 | 0.0301 | 0.0294 | schematic front end | met |
-| signal_offset (mV, project row) | at most 3 | 3.17 | 1.58 | 6.65 | core extracted (as load) | missed at tt and ff, pending |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | trim_sar in Icarus | met |
+| flow_routing, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 793.27 ns, 0.218 ns | | | trim_sar routed on sky130hd | met |
+| signal_offset (mV, project row) | at most 3 | 2.23 | 1.45 | 5.02 | core extracted (as load) | missed at ff, pending |
 | highpass_corner (Hz, project row) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | met |
 | dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | schematic | met |
-| model_agreement, logic and flow rows | | | | | | not built yet |
 
-The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in SIGNOFF PASS: DRC and
-LVS clean, its sampling gain 0.976, 0.959 and 0.978 for I (at least 0.9) and its settling 73, 74 and 71
-cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2 unit left off its net)
-caught by LVS.
+The flow's slacks are the worst of its own slow and fast corners, each with a 5% derate, so they sit
+in the tt column. The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in
+SIGNOFF PASS: DRC and LVS clean, its sampling gain 0.976, 0.976 and 0.973 for I (at least 0.9) and its
+settling 73, 75 and 70 cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2
+unit left off its net) caught by LVS. The channel's configuration holds three planted faults, each
+caught: the bias start-up device's drain on a net of its own (bias_startup), an OTA mirror device
+wired as a diode, which also drops the model bench's amplifier gain from 50 to about 10 (ota_gain),
+and the trim logic's half-up rounding dropped (logic_bench).
 
-Drawing the core raised the signal offset, because C1's node as drawn carries 13.4 fF against the
-5 fF estimate (doc/failures.md). The noise estimate adds the photodiode's shot noise, the sampler's
-folding and kT/C to .noise runs of the photoreceptor and the OTA on their loads, because .noise finds
-no operating point with the feedback element in the circuit. After the trim two of the 40 samples
-miss (sample 27 at 2.19 mV and sample 32 at 3.02 mV, both with every search at code 0 and 13 to 18 mV
-of offset before it), so trim_yield holds at its limit; the trim bench runs its comparator at reltol
-1e-4 because its decisions moved with the solver's tolerances (doc/failures.md). Outside CI, `make
-crossings` runs each block's bench at five crossings of the ranges and the channel's power-up and
-light steps (doc/crossings.md, schematic core): every recovery met the 100 ms bound, the slowest 54.3
-ms after a drop from 500 to 20 nA.
+Each LO phase reaches its switches together with a complement from a third kit inverter, so each
+sampler's nfet opens before its dummies turn on. With the complement from the first inverter the
+samplers' charge built up on C2 to about +5 to +7 mV from VREF before the trim. Now the nominal
+outputs sit +1.51, +1.32 and +1.13 mV from VREF before a trim at tt, ss and ff, and over the 40
+samples at ss the offsets before the trim average +0.85 and +0.69 mV with sigmas of 5.66 and 5.87 mV.
+One of the 80 searches ends at a rail, and the worst output after the trim is 1.23 mV (sample 23).
+About 2.3 mV still builds up through C2 from the drawn core's LO wiring, so the outputs still drift
+by up to 0.25 mV over the 10 cycles before the trim (doc/failures.md). The trim bench runs at reltol
+1e-4 because its decisions moved with the solver's tolerances.
+
+The noise estimate adds the photodiode's shot noise, the sampler's folding and kT/C to .noise runs
+of the photoreceptor and the OTA on their loads, because .noise finds no operating point with the
+feedback element in the circuit. Outside CI, `make crossings` runs each block's bench at five
+crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, schematic core,
+before the LO complement change): every recovery met the 100 ms bound, the slowest 54.3 ms after a
+drop from 500 to 20 nA.
 
 ## CPU time
 
-`.ci/run` prints its CPU and wall time last. On a clean clone of this tree it printed "CI time: 232.8 CPU minutes (13838 s user, 129 s system), 36.0 wall minutes on 8 cores", with
-the channel's configuration on 7 cores and the core's on one. That is over the 180 CPU minutes that
-keep a 2-core CI machine under its 120-minute stop, and over the 30 wall minutes aimed at on 8 cores.
-Each bench's share, from `signoff sim` runs of that bench alone or with two to six other runs on the
-machine (user CPU of `/usr/bin/time`), is below. The same work timed that way adds up to about 172
-CPU minutes, so eight runs at once on this machine cost about a third more CPU than the same runs
-one at a time.
+`.ci/run` prints its CPU and wall time last. On a clean clone of this tree (7f10252) it printed
+"CI time: 267.8 CPU minutes (15940 s user, 131 s system), 38.1 wall minutes on 8 cores", with the
+channel's configuration on 7 cores and the core's on one. That is over the 180 CPU minutes that keep
+a 2-core CI machine under its 120-minute stop, and over the 30 wall minutes aimed at on 8 cores. The
+shares below are the run times of each bench's runs in that CI run, one ngspice thread each with no
+more runs than cores, so they are close to CPU minutes.
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| trim | 40 samples at ss | 102.9 (154 s a sample) |
-| magnitude | tt, ss, ff | 25.5 |
-| amp_loop | tt, ss, ff | about 18 (354 s at tt) |
-| comparator | 40 samples at tt | 8.7 |
-| core (demod_core.toml) | tt, ss, ff | 7.4 |
-| settling | tt, ss, ff | 6.9 |
-| offset_dac | 20 samples at ss | 1.8 |
-| supply, buffer_loop, noise, ota, startup and the start-up fault | | under 1 |
+| trim | 40 samples at ss, 40 LO cycles and the trim each | 135.5 (203 s a sample) |
+| magnitude | tt, ss, ff | 39.8 |
+| amp_loop | tt, ss, ff | 27.5 |
+| model | tt, ss, ff, each with a channel run of 401 LO cycles | 23.0 |
+| settling | tt, ss, ff | 12.1 |
+| core (demod_core.toml), and its DRC | tt, ss, ff | 11.1, and 4.3 |
+| comparator | 40 samples at tt | 9.4 |
+| trim_flow, phase_sweep | once on two cores, and tt, ss, ff | 5.8 of run time, and 4.7 |
+| offset_dac | 20 samples at ss | 2.3 |
+| trim_logic, supply, buffer_loop, noise, ota, startup and the faults | | under 1 each |
 
-The trim's reltol of 1e-4 costs about 40 of the trim's minutes (97 s a sample at the default). The
-next cuts are a start nearer the settled point, once the systematic offset is removed at its source,
-so the trim needs fewer LO cycles before it. The design failures met so far are in doc/failures.md,
-the review findings and their runs in doc/design_review.rst, and everything not yet met or built in
-signoff/pending.
+The same run of the settling bench at tt took 137 CPU s in an earlier timing, 197 s alone and 246 s
+later on the same day, while one to eight copies run at once read within 10% of each other, so these
+minutes move with the load of this shared machine rather than with our own parallel runs
+(doc/failures.md). The trim's
+reltol of 1e-4 is the largest single cost. Running the LO cycles before the trim at the default
+tolerances cut a sample from 187 to 110 CPU s but moved the offsets it starts from by up to 0.85 mV and two held
+codes by one LSB, and the signal-offset bench's tolerances made a sample take over 25 CPU minutes, so
+neither is used. The design failures met so far are in doc/failures.md, the review findings and their
+runs in doc/design_review.rst, and everything not yet met in signoff/pending.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice, Icarus Verilog, Yosys,
-xschem, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and
+xschem, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130
+kit under `$PDK_ROOT`. The datasheet's plots need matplotlib, which CI does not use. `signoff run` prints a verdict on its last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending
 with its reason, so the channel is not yet signed off.
 
@@ -122,6 +144,10 @@ with its reason, so the channel is not yet signed off.
     make crossings  # the crossings of the ranges, power-up and light steps (outside CI, about an hour)
     make typical    # the channel at typical: I, Q and magnitude
     make test       # the tests: pytest, then signoff run on each configuration, then the pending list
+
+The datasheet's plots, from the folder of a whole sign-off run:
+
+    python3 scripts/plots.py build/signoff/pewphasepixel --run "NAME OF THE RUN" --out doc
 
 One bench at one corner, while working:
 

@@ -1,4 +1,4 @@
-# PewPhasePixel datasheet (draft)
+# PewPhasePixel datasheet
 
 PewPhasePixel is one lock-in pixel channel on SKY130, delivered as a trimmed hard macro. It takes the
 photocurrent of an n-well photodiode (20 to 500 nA of DC light carrying a small 10 kHz modulation)
@@ -11,7 +11,7 @@ comparator's inputs are swapped for a second search and the two codes are averag
 offset cancels.
 
 The magnitude of the modulation is sqrt(I^2 + Q^2), with I and Q taken as half the difference of
-the settled outputs with the modulation at 0 and 180 degrees. With 1.5% depth at 20 nA the macro gives about 50 mV of magnitude at
+the settled outputs with the modulation at 0 and 180 degrees. With 1.5% depth at 20 nA the macro gives about 51 mV of magnitude at
 typical (at least 30 mV at every corner), and nearly the same at 500 nA.
 
 ![Demodulator core as drawn](demod_core_layout.png)
@@ -44,12 +44,14 @@ benches co-simulate trim_sar beside it in ngspice. A user of the macro sees only
 The LO phases follow in the order PHI1I, PHI1Q, PHI2I, PHI2Q, a quarter period apart, so each Q phase
 is its I phase delayed by 90 degrees. I is sampled onto C1 while PHI1I is high and held at its
 falling edge, and PHI2I then shares C1 onto C2 (32 times C1). Q works the same way with PHI1Q and
-PHI2Q. The phases must never overlap. Our benches drive each phase high for 23.5 us of the 100 us
+PHI2Q. The phases must never overlap. Inside the macro each phase and its complement drive the
+switches through kit inverters, the complement one gate later, so that each switch opens before its
+charge-cancelling dummies turn on. Our benches drive each phase high for 23.5 us of the 100 us
 period, with 2 ns edges through 1 kOhm, which leaves 1.5 us between consecutive phases.
 
 Each output moves towards the sampled value by a fixed share of the difference in every LO cycle
-(about 1/25 on the drawn core, design review R3), so a change of the modulation settles to 5% in 64
-to 84 cycles (settling row in Results). Our benches read the outputs at least 200 cycles (20 ms)
+(about 1/25 on the drawn core), so a change of the modulation settles to 5% in 71 to 80 cycles
+(settling row in Results). Our benches read the outputs at least 200 cycles (20 ms)
 after the modulation starts or its phase changes.
 
 ### Power-up and waits
@@ -82,7 +84,7 @@ charge injection of the samplers is trimmed out along with the amplifier's and t
    the buffer settles for two clocks, the trim mux samples the output and VREF for two, opens for
    one, and the comparator is strobed in the sixth.
 4. TRIM_DONE rises about 123 clock cycles after the rising edge of TRIM_START, 123 us at 1 MHz
-   (trim_time_us of the trim bench at ss in the sign-off run of main at abb6f4b). CODE_I and CODE_Q
+   (trim_time_us of the trim bench at ss in the CI run below). CODE_I and CODE_Q
    then hold the rounded average of each channel's straight and swapped codes, and TRIM_DONE stays
    high until the next start.
 
@@ -94,18 +96,18 @@ needed after every power-up.
 
 The figures below are those of the project's results table in the README. They come from the whole
 sign-off run (`signoff run signoff/pewphasepixel.toml`) that the CI script made on a clean clone of
-the tree, labelled "CI" below. The Netlist column says where each figure comes from. "Core extracted"
+the tree at 7f10252, labelled "CI" below. The Netlist column says where each figure comes from. "Core extracted"
 means the channel with the drawn core's extraction and the other blocks as schematics, and
 "schematic" means schematics only. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 passives) and ff (1.98 V, 70 C, low passives).
 
 | Row | Limit | tt | ss | ff | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Magnitude at 20 nA, 1.5% depth (mV) | at least 30 | 49.79 | 46.00 | 57.69 | core extracted | CI | met |
-| Magnitude at 20 nA against 500 nA (dB) | within 3 | -1.90 | -1.75 | -1.50 | core extracted | CI | met |
-| Settling of I to 5% (LO cycles) | 60 to 130 | 69 | 84 | 64 | core extracted | CI | met |
-| Trim yield, I and Q within 2 mV (40 samples at ss) | at least 0.95 | | 0.95 (38 of 40) | | core extracted | CI | met, with no margin |
-| Offset before trim, sigma (40 samples at ss) | reported | | 7.18 mV | | core extracted | CI | measured |
+| Magnitude at 20 nA, 1.5% depth (mV) | at least 30 | 51.26 | 46.33 | 57.78 | core extracted | CI | met |
+| Magnitude at 20 nA against 500 nA (dB) | within 3 | -1.46 | -1.95 | -1.67 | core extracted | CI | met |
+| Settling of I to 5% (LO cycles) | 60 to 130 | 80 | 71 | 76 | core extracted | CI | met |
+| Trim yield, I and Q within 2 mV (40 samples at ss) | at least 0.95 | | 1 (40 of 40) | | core extracted | CI | met |
+| Offset before trim, sigma (40 samples at ss) | reported | | 5.66 mV | | core extracted | CI | measured |
 | Held codes equal the rounded average (40 samples at ss) | 1 | | 1 in every sample | | core extracted | CI | met |
 | Comparator offset, sigma (40 samples) (mV) | at most 3 | 1.37 | | | schematic | CI | met |
 | OTA open-loop gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | CI | met |
@@ -114,31 +116,38 @@ passives) and ff (1.98 V, 70 C, low passives).
 | Bias start-up (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | CI | met |
 | Supply current, trim idle (uA) | at most 30 | 11.47 | | | core extracted | CI | met |
 | Comparator output after power-up reset (V) | -0.1 to 0.1 | 2.1e-9 | 5.1e-10 | 3.3e-8 | core extracted | CI | met |
+| Model magnitude against the transistors at 20 nA (%) | at most 10 | 0.12 | 1.40 | 3.10 | model, core extracted | CI | met |
+| Model magnitude ripple over a full LO phase sweep (dB) | at most 0.5 (stretch) | 0.0035 | 0.0137 | 0.0123 | model | CI | met |
+| Model phase error over a full LO phase sweep (deg) | at most 3 (stretch) | 0.011 | 0.046 | 0.041 | model | CI | met |
 | Input-referred depth noise at 20 nA in 80 Hz (%) | at most 0.05 (stretch) | 0.0291 | 0.0301 | 0.0294 | schematic front end | CI | met, an estimate from .noise |
-| Signal offset, modulation against DC light only (mV) | at most 3 | 3.17 | 1.58 | 6.65 | core extracted (as load) | CI | missed at tt and ff |
+| Signal offset, modulation against DC light only (mV) | at most 3 | 2.23 | 1.45 | 5.02 | core extracted (as load) | CI | missed at ff |
 | High-pass corner of the amplifier (Hz) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | CI | met |
 | Offset DAC monotonic (20 samples at ss) | 1 | | 1 in every sample | | schematic | CI | met |
+| Trim logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | CI | met |
+| Trim logic routing violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 | 0, 793.27 ns, 0.218 ns | | | routed on sky130hd | CI | met |
 
 A start-up of 0 us at ff means that the bias current was within 5% of its final value before VDD
-reached 90%. The two trim samples that miss end at 2.19 mV (sample 27) and 3.02 mV (sample 32) on Q,
-both with 13 to 18 mV of offset before the trim. The signal offset is the amplifier's DC shift when
-the modulation is on, which the DC-light trim cannot remove, and it is still open (doc/failures.md).
+reached 90%. Before the trim the nominal outputs sit +1.51, +1.32 and +1.13 mV from VREF at tt, ss and
+ff (trim bench with no mismatch, trim after 60 LO cycles). Over the 40 samples at ss one of the 80
+searches ends at a rail and the worst output after the trim is 1.23 mV. The signal offset is the
+amplifier's DC shift when the modulation is on, which the DC-light trim cannot remove, and at ff it is
+still open (doc/failures.md).
 
-No figure comes from the model yet. The real-number model is not written, so the model rows (its
-magnitude against the transistors, and the phase sweep) are not built. The trim logic's
-self-checking bench and its reset test are not built either, and the flow rows of the trim logic
-were not part of the CI run above.
+The model figures compare a SystemVerilog real-number model (model/) with the transistor channel at
+20 nA at the same corner. The model takes its parameters from short block runs at that corner: the
+photoreceptor's slope and pole, the amplifier's gain and corners, the buffer, and the sampling gain
+and C1/C2 share of the drawn core from a run with a sine at vamp. The phase sweep runs the model
+alone over 24 phases of the modulation.
 
 The drawn core's own configuration (`signoff run signoff/demod_core.toml`) is DRC and LVS clean. On
-its extraction the sampling gain of I is 0.976, 0.959 and 0.978 (at least 0.9) and its settling 73,
-74 and 71 cycles at tt, ss and ff.
+its extraction the sampling gain of I is 0.976, 0.976 and 0.973 (at least 0.9) and its settling 73,
+75 and 70 cycles at tt, ss and ff.
 
 ## Plots
 
 The plots are made by `python3 scripts/plots.py RUN_FOLDER --run "..."` from a sign-off run folder
-(its spec/values.csv and the benches' logs). Those below come from the sign-off run of main at
-abb6f4b, which printed the same figures as the table, and each plot's title names its run and
-netlist.
+(its spec/values.csv and the benches' logs). Those below come from the clean-clone CI run of
+7f10252, which made the figures of the table, and each plot's title names its run and netlist.
 
 ![Magnitude at 20 and 500 nA at each corner](datasheet_magnitude.png)
 

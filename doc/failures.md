@@ -249,12 +249,17 @@ by an .ic had CMP at VSS by 1.4 us with the reset and at VDD to the end without 
 
 ## Signal offset with the drawn core
 With the channel benches on the core's extraction, amp_loop's signal offset rose from 1.78, 1.76 and
-4.20 mV to 3.17, 1.58 and 6.65 mV at tt, ss and ff (whole sign-off run), so the project's row is now
-missed at tt as well. The extraction puts 13.4 fF on C1's node against the 5 fF estimate, and 23.6 fF
-between the C2 nodes of I and Q, so each PHI1 edge draws a larger kick from vamp, which the feedback
-element rectifies as before (design review R11). The core's own bench shows the same extraction
-costs 2 to 4% of sampling gain and moves a from 1/31 to 1/25. Not fixed. A smaller C1 node (C1 one
-row nearer the switches) and a follower in front of the samplers are the next steps to try.
+4.20 mV to 3.17, 1.58 and 6.65 mV at tt, ss and ff (whole sign-off run), so the project's row was
+missed at tt as well. The extraction puts 13.4 fF on C1's node against the 5 fF estimate, so each
+PHI1 edge draws a larger kick from vamp, which the feedback element rectifies (design review R11).
+An earlier version of this note also blamed the 23.6 fF between the C2 nodes of I and Q. That was
+wrong, because those nodes only ever meet their own C1 and cannot draw a kick from vamp, and moving
+C1 one row nearer the switches would cut its node only from 13.4 to 11.9 fF (design review R31). By
+hand at ff, 70 C the element's own source junction to its well rectifies about 1 mV, the gates'
+tracking 0.6 to 1.1 mV and the middle node's balance 0.2 to 0.4 mV, and every figure here lies
+inside the scatter of the unconverged bench (R30). With the LO complements taken late (Samplers'
+charge built up on C2) the clean-clone CI run of 7f10252 read 2.23, 1.45 and 5.02 mV. Not fixed at
+ff. Changes to the element wait for the converged bench.
 
 ## CI time with the extracted core
 With the core's extraction in every channel bench, `.ci/run` on a clean clone took 34.8 minutes on 8
