@@ -63,7 +63,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The CI time was underestimated (20 to 30 minutes on 8 cores).
      - medium
      - Time the longest runs and keep the whole run within 25 minutes on 8 cores.
-     - The README states the measured time of the whole sign-off run and of its longest bench. An earlier .ci/run on the schematic core took 23.1 minutes on 8 cores (158 CPU minutes). With the extracted core and the trim at reltol 1e-4 the 40 trim samples at ss are the longest bench at about 103 CPU minutes, then magnitude at about 8.5 a corner (R28; the README has each bench's share).
+     - The README states the measured time of the whole sign-off run and of its longest bench. An earlier .ci/run on the schematic core took 23.1 minutes on 8 cores (158 CPU minutes). With the extracted core, the model, logic and flow benches and the trim at reltol 1e-4, the clean-clone run of 7f10252 took 267.8 CPU minutes, of which the 40 trim samples at ss took 135.5 and magnitude 39.8 (R28; the README has each bench's share).
    * - R10
      - The pseudo-resistor's well, tied to the middle node, sends its junction leakage and photocurrent through a teraohm half-element (10.7 mV at 24 fA, 62 mV at 0.5 pA at tt).
      - high
