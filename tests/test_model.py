@@ -176,10 +176,10 @@ def test_error_in_both_orders():
 # ngspice logs and decks
 
 def test_failed_measure_voids_a_log():
-    with open(os.path.join(CASES, "model_front_failed.log")) as handle:
+    with open(os.path.join(CASES, "model_front_failed.txt")) as handle:
         text = handle.read()
     with pytest.raises(model.BenchError):
-        model.spice_figures(text, "model_front_failed.log")
+        model.spice_figures(text, "model_front_failed.txt")
 
 
 def test_figures_of_a_clean_log():

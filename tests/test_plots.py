@@ -17,7 +17,7 @@ def case(name):
 
 
 def test_figures_of_a_run_log():
-    figures = plots.read_figures(case("plots_run.log"))
+    figures = plots.read_figures(case("plots_run.txt"))
     assert figures["offset_before_q_mv"] == [-7.7353]
     assert figures["outi_before"] == [pytest.approx(0.6118952)]
     assert figures["level"] == [1.62, pytest.approx(-2.990119e-14)]
@@ -25,7 +25,7 @@ def test_figures_of_a_run_log():
 
 
 def test_one_figure_must_be_printed_once():
-    figures = plots.read_figures(case("plots_run.log"))
+    figures = plots.read_figures(case("plots_run.txt"))
     assert plots.one_figure(figures, "offset_after_q_mv", "log") == 2.1543
     for name in ("level", "offset_after_mv"):
         with pytest.raises(ValueError):
@@ -67,7 +67,7 @@ def test_within_limit_needs_both_outputs():
     assert plots.within_limit(samples, limit_mv=4.0) == 5
 
 
-def make_trim_folder(root, numbers, log=case("plots_run.log")):
+def make_trim_folder(root, numbers, log=case("plots_run.txt")):
     for number in numbers:
         folder = root / "spec" / "trim" / f"ss_sample_{number}"
         folder.mkdir(parents=True)
@@ -89,7 +89,7 @@ def test_trim_sample_missing_fails(tmp_path):
 
 def test_trim_sample_garbled_fails(tmp_path):
     garbled = tmp_path / "garbled.log"
-    garbled.write_text(open(case("plots_run.log")).read().replace("offset_after_i_mv = -0.6296", "offset_after_i_mv = x"))
+    garbled.write_text(open(case("plots_run.txt")).read().replace("offset_after_i_mv = -0.6296", "offset_after_i_mv = x"))
     with pytest.raises(ValueError):
         plots.trim_offsets(make_trim_folder(tmp_path / "run", [1], garbled))
 

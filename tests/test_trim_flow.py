@@ -16,7 +16,7 @@ def slack_text(setup="12.5", hold="0.25", unit="1e-09"):
 
 
 def test_slack_of_a_logged_session():
-    with open(os.path.join(CASES, "trim_flow_slack.log")) as log:
+    with open(os.path.join(CASES, "trim_flow_slack.txt")) as log:
         setup, hold = trim_flow.read_slack(log.read())
     assert setup == pytest.approx(793.2678)
     assert hold == pytest.approx(-0.042)
