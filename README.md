@@ -102,7 +102,9 @@ drop from 500 to 20 nA.
 
 `.ci/run` prints its CPU and wall time last. On a clean clone of this tree (7f10252) it printed
 "CI time: 267.8 CPU minutes (15940 s user, 131 s system), 38.1 wall minutes on 8 cores", with the
-channel's configuration on 7 cores and the core's on one. That is over the 180 CPU minutes that keep
+channel's configuration on 7 cores and the core's on one. A second clean-clone run, of ec3c1ba
+(documents and test-case names changed since), printed 255.2 CPU minutes and 36.4 wall minutes with
+the same figures. That is over the 180 CPU minutes that keep
 a 2-core CI machine under its 120-minute stop, and over the 30 wall minutes aimed at on 8 cores. The
 shares below are the run times of each bench's runs in that CI run, one ngspice thread each with no
 more runs than cores, so they are close to CPU minutes.
