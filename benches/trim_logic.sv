@@ -198,18 +198,23 @@ module trim_logic;
 
   // one trim from idle; TRIM_START must already have been low for three clocks
   task automatic run_trim(input string name, output logic finished);
-    logic busy;
     strobes = 0;
+    @(negedge clk) start = 1'b1;
+    await_trim(name, finished);
+  endtask
+
+  // TRIM_DONE low once the strobes have begun, then high again, after exactly 20 strobes
+  task automatic await_trim(input string name, output logic finished);
+    logic busy;
     finished = 1'b0;
     busy = 1'b0;
-    @(negedge clk) start = 1'b1;
     for (int clocks = 0; clocks < TRIM_CLOCKS && !finished; clocks++) begin
       @(negedge clk);
-      if (done === 1'b0) busy = 1'b1;
+      if (done === 1'b0 && strobes > 0) busy = 1'b1;
       else if (busy && done === 1'b1) finished = 1'b1;
     end
     if (!finished) miss({name, ": no TRIM_DONE"});
-    if (strobes != 20) miss($sformatf("%s: %0d strobes", name, strobes));
+    if (strobes != 20) miss($sformatf("%s: %0d strobes, 20 expected", name, strobes));
   endtask
 
   // codes and TRIM_DONE hold while idle, also with the clock stopped
@@ -276,18 +281,9 @@ module trim_logic;
   task automatic expect_trim(input string name);
     logic [4:0] want_i, want_q;
     logic finished;
-    logic busy;
     want_i = reference(0);
     want_q = reference(1);
-    finished = 1'b0;
-    busy = 1'b0;
-    for (int clocks = 0; clocks < TRIM_CLOCKS && !finished; clocks++) begin
-      @(negedge clk);
-      if (done === 1'b0 && strobes > 0) busy = 1'b1;
-      else if (busy && done === 1'b1) finished = 1'b1;
-    end
-    if (!finished) miss({name, ": no TRIM_DONE"});
-    if (strobes != 20) miss($sformatf("%s: %0d strobes, 20 expected", name, strobes));
+    await_trim(name, finished);
     check_codes(name, want_i, want_q);
     hold_after_trim(name, 1'b0);
     start_cases++;
