@@ -173,7 +173,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The failure note blamed the coupling between the C2 nodes of I and Q, which cannot draw a kick from vamp.
      - medium
      - The note corrected; the element's changes judged on the converged bench of R30.
-     - Open, with R30.
+     - The failure note "Signal offset with the drawn core" now gives the C1 node and the element's own terms as the causes and says why the C2-to-C2 coupling cannot draw a kick. The element is unchanged, so the row stays open with R30 (signal_offset 2.23, 1.45 and 5.02 mV at tt, ss and ff in the clean-clone run of 7f10252).
    * - R32
      - The trim bench decided at ngspice's default tolerances while the comparator needs tight ones, and codes_match was held by no row.
      - medium

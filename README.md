@@ -44,8 +44,9 @@ channel bench simulates its extraction; the other blocks are schematics (xschem 
 levels, kit models). signoff's table labels the channel's rows "on the schematic", because not every
 block of the channel has a layout, while its notes list every cell that was simulated from a netlist
 and demod_core is not among them. The channel's figures come from the whole `signoff run
-signoff/pewphasepixel.toml` that `.ci/run` made on a clean clone of this tree (its spec/table.md and
-the benches' logs), unless a row says otherwise.
+signoff/pewphasepixel.toml` that `.ci/run` made on a clean clone of 7f10252 (its spec/table.md and
+the benches' logs), unless a row says otherwise; a second clean-clone run, of ec3c1ba, gave the same
+figures in every row.
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
