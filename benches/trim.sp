@@ -77,6 +77,9 @@ save v(outi) v(outq) v(vref_src) v(vdd) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(cq4
 + v(cmp) v(strobe) v(selq) v(swap) v(done)
 let tdrift = tbefore - 1m
 let tstop = tafter + 2u
+* ngspice cuts trtol from 7 to 1 in any deck with a-devices, which took half as many steps again
+* at every LO edge; xtrtol puts back the 7 that every other bench runs at.
+set xtrtol=7
 tran 1u $&tstop
 let half = v(vdd)[0]/2
 let unknown_band = 0.2*v(vdd)[0]

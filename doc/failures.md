@@ -407,3 +407,28 @@ The trim now starts after 40 LO cycles instead of 60, since the samplers' own ch
 builds up on C2 (Samplers' charge built up on C2 above). Not fixed: the sign-off with the model,
 logic and flow benches is still over 180 CPU minutes; the README has the figure of the last
 clean-clone run.
+
+## Trim deck stepped at trtol 1
+ngspice sets trtol to 1 in any deck that holds an a-device (it prints "Reducing trtol to 1 for
+xspice 'A' devices"), so the trim deck, the only one with the co-simulated logic and its bridges,
+stepped at trtol 1 while every other bench steps at 7. That is the co-simulation's "overhead" that
+the CPU budget blamed. Ten LO cycles of the trim deck's channel took 6465 accepted and 1793 rejected
+steps with the logic and its bridges in, against 4357 and 1008 with fixed codes in their place, and
+a lone adc_bridge on a dead source gave the first count again. The time goes to the steps around
+the LO and clock edges, not to the logic.
+
+Fix: the trim deck sets `xtrtol=7`. Two samples at ss (seeds 1 and 2, `ngspice -b` in copies of the
+run folders of `signoff sim signoff/pewphasepixel.toml trim --corner ss --samples 2`, one at a time
+on an idle machine) were compared with the deck as it was and with the comparator bench's four
+tolerances (reltol 1e-4, vntol 1e-7, abstol 1e-13, chgtol 1e-16) at trtol 1:
+
+| Run | CPU s, sample 1 and 2 | Decisions as with all four | Codes | Offsets after trim (mV) |
+|---|---|---|---|---|
+| four tolerances, trtol 1 | 347, 344 | 40 of 40 | 9, 6 and 18, 17 | -0.629, 0.029, -0.141, 0.273 |
+| reltol 1e-4, trtol 1 (before) | about 150 each | 40 of 40 | same | -0.549, 0.080, -0.035, 0.377 |
+| reltol 1e-4, trtol 3 | 140, 147 | 40 of 40 | same | -0.552, 0.104, -0.017, 0.391 |
+| reltol 1e-4, trtol 7 (now) | 114, 118 | 40 of 40 | same | -0.555, 0.096, -0.013, 0.395 |
+
+Against the deck as it was, trtol 7 moved the offsets before and after the trim by at most 0.022
+mV and the drifts over the 10 cycles before the trim by at most 0.013 mV, against a tenth of the
+worst trimmed output's margin of 0.077 mV (1.23 mV against 2 mV).
