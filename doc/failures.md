@@ -418,14 +418,14 @@ a lone adc_bridge on a dead source gave the first count again. The time goes to 
 the LO and clock edges, not to the logic.
 
 Fix: the trim deck sets `xtrtol=7`. Two samples at ss (seeds 1 and 2, `ngspice -b` in copies of the
-run folders of `signoff sim signoff/pewphasepixel.toml trim --corner ss --samples 2`, one at a time
-on an idle machine) were compared with the deck as it was and with the comparator bench's four
+run folders of `signoff sim signoff/pewphasepixel.toml trim --corner ss --samples 2`, six runs at
+once on an 8-core machine with little other load) were compared with the deck as it was and with the comparator bench's four
 tolerances (reltol 1e-4, vntol 1e-7, abstol 1e-13, chgtol 1e-16) at trtol 1:
 
 | Run | CPU s, sample 1 and 2 | Decisions as with all four | Codes | Offsets after trim (mV) |
 |---|---|---|---|---|
 | four tolerances, trtol 1 | 347, 344 | 40 of 40 | 9, 6 and 18, 17 | -0.629, 0.029, -0.141, 0.273 |
-| reltol 1e-4, trtol 1 (before) | about 150 each | 40 of 40 | same | -0.549, 0.080, -0.035, 0.377 |
+| reltol 1e-4, trtol 1 (before) | 150 each, from signoff's own run | 40 of 40 | same | -0.549, 0.080, -0.035, 0.377 |
 | reltol 1e-4, trtol 3 | 140, 147 | 40 of 40 | same | -0.552, 0.104, -0.017, 0.391 |
 | reltol 1e-4, trtol 7 (now) | 114, 118 | 40 of 40 | same | -0.555, 0.096, -0.013, 0.395 |
 
