@@ -558,13 +558,15 @@ set y_jog 33.4
 set y_n 37.4
 set y_mid [expr {$y_n + 2.0}]
 set y_p [expr {$y_mid + 2.2}]
-set y_line_n(CK) [expr {$y_n - 2.2}]
-set y_line_n(CKB) [expr {$y_n - 2.9}]
-set y_line_p(CK) [expr {$y_p + 2.2}]
-set y_line_p(CKB) [expr {$y_p + 2.9}]
+set y_line_n(CK) [expr {$y_n - 2.9}]
+set y_line_n(CKB) [expr {$y_n - 2.2}]
+set y_line_p(CK) [expr {$y_p + 2.9}]
+set y_line_p(CKB) [expr {$y_p + 2.2}]
 set y_vss [expr {$y_n - 3.55}]
 set y_vdd [expr {$y_p + 3.55}]
 set origin 1.95
+set riser_x(1) 1.6
+set riser_x(2) 17.2
 set column_x {1.1 3.2 5.3 8.8 10.9 13.0}
 set c1_gap [expr {$origin + 7.05}]
 # nfet and pfet of each column with their gates: S1 with its vamp and C1 dummies, then S2 with
@@ -583,7 +585,7 @@ array set ring_end {n84 1.0 n42 0.8 p84 1.0 p42 0.8}
 proc line {x1 x2 y} {area metal2 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]}
 
 proc sampler_block {channel dir} {
-    global mos columns column_x sd_end gate_end ring_end origin y_n y_p y_mid y_line_n y_line_p y_vss y_vdd
+    global mos columns column_x sd_end gate_end ring_end origin y_n y_p y_mid y_line_n y_line_p y_vss y_vdd riser_x
     set index 0
     foreach {nkind ngate pkind pgate} $columns {
         set x [expr {$dir * ($origin + [lindex $column_x $index])}]
@@ -614,7 +616,9 @@ proc sampler_block {channel dir} {
     line [expr {[lindex $stub 4] + $dir * 0.09}] [expr {[lindex $stub 5] + $dir * 0.95}] $y_mid
 
     # gate lines, S1 toward its risers at the centre and S2 toward its risers outside
-    foreach gate {CK CKB} riser1 {1.6 2.4} riser2 {17.0 17.8} {
+    foreach gate {CK CKB} offset {0.0 0.8} {
+        set riser1 [expr {$riser_x(1) + $offset}]
+        set riser2 [expr {$riser_x(2) + $offset}]
         foreach y [list $y_line_n($gate) $y_line_p($gate)] {
             line [expr {$dir * ($riser1 - 0.19)}] [expr {[lindex $stub 2] + $dir * 0.3}] $y
             line [expr {[lindex $stub 3] - $dir * 0.3}] [expr {$dir * ($riser2 + 0.19)}] $y
@@ -632,7 +636,7 @@ area metal1 -$rail_x [expr {$y_vdd - 0.25}] $rail_x [expr {$y_vdd + 0.25}]
 # C1 and C2 wiring on metal5
 # C1 leaves its column above the buses and steps out to the gap of its block. Every C2 column ends
 # on its bus, and one of each channel goes on to the end of the middle line; C2 of Q steps in from
-# column 13. Where a C2 strap crosses the gate lines of S2, a VSS shield on metal3 lies between.
+# column 13. Where a strap passes the gate lines, the VSS shields below lie between.
 proc stack {x y {x_via2 ""}} {
     if {$x_via2 eq ""} {set x_via2 $x}
     via via2 $x_via2 $y
@@ -679,10 +683,39 @@ strap [plate_x 13] $bus_y(c2q) [plate_x 13] $y_jog
 strap [plate_x 13] $y_jog $landing $y_jog
 strap $landing $y_jog $landing [expr {$y_mid - 1.4}]
 stack $landing $y_mid $c2_via2
-foreach x [list [plate_x 7] $landing] {
-    area metal3 [expr {$x - 1.2}] [expr {$y_vss - 0.4}] [expr {$x + 1.2}] [expr {$y_line_n(CK) + 0.5}]
-    rail_tap [expr {$x + 0.6}] $y_vss
+foreach x [list [plate_x 7] $landing] {rail_tap [expr {$x + 0.6}] $y_vss}
+
+# VSS shields around the LO lines
+# Every held node must see a phase and its complement equally, because the complement switches
+# one gate delay after its phase and an unequal pair leaves charge on C1 or C2 every cycle.
+# A metal2 line runs between each row of switches and its gate lines, metal3 strips lie between
+# the risers and the held wiring, and a metal3 plate covers the nfet gate lines and the straps
+# below them. Both rows carry the complement on their inner gate line, the order that left the
+# smallest difference in the extraction.
+set y_shield_n [expr {$y_n - 1.5}]
+set y_shield_p [expr {$y_p + 1.5}]
+set shield_x(1) [expr {$riser_x(1) + 1.6}]
+set shield_x(2) [expr {$riser_x(2) - 0.8}]
+set shield_end [expr {$shield_x(2) + 0.15}]
+foreach y [list $y_shield_n $y_shield_p] {
+    area metal2 -$shield_end [expr {$y - 0.15}] $shield_end [expr {$y + 0.15}]
 }
+foreach dir {-1 1} {
+    foreach x [lmap x $column_x {expr {$dir * ($origin + $x)}}] {
+        foreach side {-0.79 0.79} {via via1 [expr {$x + $side}] $y_shield_n}
+    }
+    foreach phase {1 2} {
+        set x [expr {$dir * $shield_x($phase)}]
+        area metal3 [expr {$x - 0.15}] [expr {$y_vss - 0.4}] [expr {$x + 0.15}] [expr {$y_shield_p + 0.3}]
+        foreach y [list $y_shield_n $y_shield_p] {via via2 $x $y}
+    }
+    rail_tap [expr {$dir * $shield_x(1)}] $y_vss
+    set x_inner [expr {$dir * ($shield_x(1) - 0.15)}]
+    set x_outer [expr {$dir * ($shield_x(2) + 0.15)}]
+    area metal3 [expr {min($x_outer, $x_inner)}] [expr {$y_vss - 0.4}] \
+        [expr {max($x_outer, $x_inner)}] [expr {max($y_line_n(CK), $y_line_n(CKB)) + 0.5}]
+}
+area metal3 [expr {-$rail_x + 0.7}] 30.9 [expr {$rail_x - 0.7}] $y_vss
 
 # buffers above the array, I mirrored to the west and Q to the east, input and output facing south
 set y_buf 32.0
@@ -766,7 +799,8 @@ proc riser {name x ys} {
     pin $name metal3 [expr {$x - 0.15}] [expr {$y_top - 0.6}] [expr {$x + 0.15}] $y_top
 }
 foreach channel {I Q} dir {-1 1} {
-    foreach phase {1 2} x [list 1.6 17.0] {
+    foreach phase {1 2} {
+        set x $riser_x($phase)
         riser PHI$phase$channel [expr {$dir * $x}] [list $y_line_n(CK) $y_line_p(CK)]
         riser PHI$phase${channel}B [expr {$dir * ($x + 0.8)}] [list $y_line_n(CKB) $y_line_p(CKB)]
     }
