@@ -88,8 +88,10 @@ samplers' charge built up on C2 to about +5 to +7 mV from VREF before the trim. 
 outputs sit +1.51, +1.32 and +1.13 mV from VREF before a trim at tt, ss and ff, and over the 40
 samples at ss the offsets before the trim average +0.85 and +0.69 mV with sigmas of 5.66 and 5.87 mV.
 One of the 80 searches ends at a rail, and the worst output after the trim is 1.23 mV (sample 23).
-About 2.3 mV still builds up through C2 from the drawn core's LO wiring, so the outputs still drift
-by up to 0.25 mV over the 10 cycles before the trim (doc/failures.md). The trim bench runs at reltol
+Those figures predate the VSS shields around the drawn core's LO wiring, which cut the build-up
+through C2 at tt from about 2.6 to 0.1 mV over 100 cycles. One nominal trim run at tt since then reads
+-0.45 mV before the trim and -0.19 mV of drift over the 10 cycles before it, a drift that does not
+come from C2 (doc/failures.md). The trim bench runs at reltol
 1e-4 because its decisions moved with the solver's tolerances.
 
 The noise estimate adds the photodiode's shot noise, the sampler's folding and kT/C to .noise runs

@@ -315,13 +315,27 @@ over 99 cycles. On the drawn core the nominal trim bench (`signoff sim signoff/p
 trim --corner tt,ss,ff --samples 0`, trim after 60 cycles) read +1.51, +1.32 and +1.13 mV before the
 trim at tt, ss and ff. The core's and amp_loop's benches drive the samplers the same way.
 
-Not fixed: on the drawn core about 2.3 mV still builds up through C2 at tt, from -0.94 mV at cycle 0
-to +1.43 mV at cycle 70 (a scratch deck reading the outputs every few cycles). The extraction gives
-PHI2I 0.29 fF and PHI2IB 0.13 fF to C2 of I, and PHI1IB 0.17 fF against PHI1I 0.14 fF to C1, so
-the drawn LO wiring kicks the held nodes unevenly and S1 now leaves C1 0.73 mV high. Balancing
-those couplings in the layout is the next step for R29. Two benches that differ only in their trim
-fixture read 1.51 and 1.35 mV at the same instant at tt, so drifts of a few tens of uV over 10
-cycles lie inside the solver's own scatter (design review R30).
+On the drawn core about 2.3 mV still built up through C2 at tt, from -0.94 mV at cycle 0 to +1.43
+mV at cycle 70 (a scratch deck reading the outputs every few cycles). The extraction gave PHI2I
+0.29 fF and PHI2IB 0.13 fF to C2 of I, and PHI1IB 0.17 fF against PHI1I 0.14 fF to C1, so the drawn
+LO wiring kicked the held nodes unevenly. The risers of each phase pair passed the C1 and C2 straps
+at different distances, the gate line nearer the switches was always the phase, and the straps below
+the nfet rows saw the outer line.
+
+Fix: the layout now shields the LO wiring from the held nodes with VSS. A metal2 line runs between
+each row of switches and its gate lines, metal3 strips lie between the risers and the held wiring,
+and a metal3 plate covers the nfet gate lines and the straps below them. Both rows carry the
+complement on their inner gate line. The extraction now gives PHI2I 0.110 fF and PHI2IB 0.100 fF to
+C2 of I (0.119 and 0.111 fF for Q), PHI1I 0.068 fF and PHI1IB 0.082 fF to C1, and PHI2I 0.059 fF
+and PHI2IB 0.061 fF to C1. A scratch copy of the trim deck at tt with the codes held at 16 and
+the LO running for 100 cycles read C2 of I at -0.21, 2.38 mV from VREF at cycles 0 and 99 before
+the change and -0.09, +0.02 mV after it, and OUTI at -1.04, +1.57 mV before and -0.90, -0.80 mV
+after. The core bench at tt kept its gains (0.976 and 0.976) and its 73 settling cycles. The nominal
+trim bench at tt now reads -0.45 mV before the trim and -0.19 mV of drift over the 10 cycles before
+it, where the scratch deck moves by +0.03 mV over the same cycles. That drift therefore does not
+come from the LO wiring, and its source in the trim bench is not yet found. Two benches that differ only in
+their trim fixture read 1.51 and 1.35 mV at the same instant at tt, so drifts of a few tens of uV
+over 10 cycles lie inside the solver's own scatter (design review R30).
 
 ## Speed changes checked against the figures
 The magnitude, settling and core benches were cut in CPU time toward per-corner targets of 360, 150
