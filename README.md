@@ -75,9 +75,10 @@ figures in every row.
 
 The flow's slacks are the worst of its own slow and fast corners, each with a 5% derate, so they sit
 in the tt column. The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in
-SIGNOFF PASS: DRC and LVS clean, its sampling gain 0.976, 0.976 and 0.973 for I (at least 0.9) and its
-settling 73, 75 and 70 cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2
-unit left off its net) caught by LVS. The channel's configuration holds three planted faults, each
+SIGNOFF PASS: DRC and LVS clean, its sampling gain 0.976, 0.976 and 0.974 for I (at least 0.9) and its
+settling 73, 75 and 72 cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2
+unit left off its net) caught by LVS. These are from a run of that configuration alone after the LO
+shields were drawn. The channel's configuration holds three planted faults, each
 caught: the bias start-up device's drain on a net of its own (bias_startup), an OTA mirror device
 wired as a diode, which also drops the model bench's amplifier gain from 50 to about 10 (ota_gain),
 and the trim logic's half-up rounding dropped (logic_bench).
