@@ -75,9 +75,10 @@ figures in every row.
 
 The flow's slacks are the worst of its own slow and fast corners, each with a 5% derate, so they sit
 in the tt column. The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in
-SIGNOFF PASS: DRC and LVS clean, its sampling gain 0.976, 0.976 and 0.973 for I (at least 0.9) and its
-settling 73, 75 and 70 cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2
-unit left off its net) caught by LVS. The channel's configuration holds three planted faults, each
+SIGNOFF PASS: DRC and LVS clean, its sampling gain 0.976, 0.976 and 0.974 for I (at least 0.9) and its
+settling 73, 75 and 72 cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2
+unit left off its net) caught by LVS. These are from a run of that configuration alone after the LO
+shields were drawn. The channel's configuration holds three planted faults, each
 caught: the bias start-up device's drain on a net of its own (bias_startup), an OTA mirror device
 wired as a diode, which also drops the model bench's amplifier gain from 50 to about 10 (ota_gain),
 and the trim logic's half-up rounding dropped (logic_bench).
@@ -88,8 +89,10 @@ samplers' charge built up on C2 to about +5 to +7 mV from VREF before the trim. 
 outputs sit +1.51, +1.32 and +1.13 mV from VREF before a trim at tt, ss and ff, and over the 40
 samples at ss the offsets before the trim average +0.85 and +0.69 mV with sigmas of 5.66 and 5.87 mV.
 One of the 80 searches ends at a rail, and the worst output after the trim is 1.23 mV (sample 23).
-About 2.3 mV still builds up through C2 from the drawn core's LO wiring, so the outputs still drift
-by up to 0.25 mV over the 10 cycles before the trim (doc/failures.md). The trim bench runs at reltol
+Those figures predate the VSS shields around the drawn core's LO wiring, which cut the build-up
+through C2 at tt from about 2.6 to 0.1 mV over 100 cycles. One nominal trim run at tt since then reads
+-0.45 mV before the trim and -0.19 mV of drift over the 10 cycles before it, a drift that does not
+come from C2 (doc/failures.md). The trim bench runs at reltol
 1e-4 because its decisions moved with the solver's tolerances.
 
 The noise estimate adds the photodiode's shot noise, the sampler's folding and kT/C to .noise runs
