@@ -43,6 +43,12 @@ ctrimin2 trimrst 0 2f
 ctrimin3 trimstart 0 2f
 ccmpload cmp 0 2f
 
+* codes held at 16 through the operating point
+* d_cosim drives its outputs from the first time step only, so without this the operating point
+* held both DACs at code 0. The outputs then still drifted by 0.18 mV over the 10 cycles before
+* the trim at tt, against 0.03 mV with the codes held.
+.ic v(ci4)={vdd} v(ci3)=0 v(ci2)=0 v(ci1)=0 v(ci0)=0 v(cq4)={vdd} v(cq3)=0 v(cq2)=0 v(cq1)=0 v(cq0)=0
+
 atrimin [trimclk trimrst trimstart cmp] [dclk drst dstart dcmp] trim_in
 .model trim_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
