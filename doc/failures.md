@@ -446,3 +446,17 @@ tolerances (reltol 1e-4, vntol 1e-7, abstol 1e-13, chgtol 1e-16) at trtol 1:
 Against the deck as it was, trtol 7 moved the offsets before and after the trim by at most 0.022
 mV and the drifts over the 10 cycles before the trim by at most 0.013 mV, against a tenth of the
 worst trimmed output's margin of 0.077 mV (1.23 mV against 2 mV).
+
+## Trim bench started from code 0
+After the LO shields took the build-up through C2 away, the nominal trim bench at tt still drifted
+by -0.18 mV over the 10 cycles before the trim, while a copy of the same deck with fixed codes in
+place of the logic moved by +0.03 mV. d_cosim drives its outputs from the first time step only, so
+in the operating point the bridges held both DACs at code 0, and the channel then recovered from the
+jump to code 16 over the amplifier's high-pass time constant, which the trim started inside.
+
+Fix: the trim deck holds the code pins at 16 through the operating point with `.ic`, as the logic's
+reset does long before any trim. The nominal trim bench (`signoff sim signoff/pewphasepixel.toml
+trim --corner tt,ss,ff --samples 0 -j 3`) then read offsets before the trim of -0.86, -0.53 and
+-1.63 mV and drifts of +0.035, +0.050 and -0.057 mV over the 10 cycles before it at tt, ss and ff,
+I and Q within 0.03 mV of each other. The drift left is the amplifier's DC output settling to the
+LO's kicks over its high-pass time constant from the operating point, where the LO is held.
