@@ -233,13 +233,23 @@ def model_phasors(found):
     return phasors
 
 
-def run_model(parameters, folder, phases=1):
+def reading_instants(figures):
+    """The flip and the two reading instants of the transistor run, in ns for the model's bench."""
+    flip, first, second = need(figures, ("flip_s", "first_reading_s", "second_reading_s"), "model_channel")
+    if not 0 < first < flip < second:
+        raise BenchError(f"the channel run's instants are out of order: reading {first:g} s, flip {flip:g} s, "
+                         f"reading {second:g} s")
+    return {"FLIP_NS": 1e9 * flip, "FIRST_READING_NS": 1e9 * first, "SECOND_READING_NS": 1e9 * second}
+
+
+def run_model(parameters, folder, phases=1, instants=None):
     missing = [name for name in MODEL_PARAMETERS if name not in parameters or not math.isfinite(parameters[name])]
     if missing:
         raise BenchError(f"no model parameter {', '.join(missing)}")
     image = os.path.join(folder, f"model_{phases}.vvp")
     command = ["iverilog", "-g2012", "-Wall", "-o", image, f"-Pmodel_bench.PHASES={phases}"]
     command += [f"-Pmodel_bench.{MODEL_PARAMETERS[name]}={parameters[name]:.12g}" for name in MODEL_PARAMETERS]
+    command += [f"-Pmodel_bench.{name}={value:.12g}" for name, value in (instants or {}).items()]
     compiled = subprocess.run(command + MODEL_SOURCES, capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"iverilog: {(compiled.stderr or compiled.stdout).strip()[:300]}")
@@ -317,10 +327,11 @@ def block_parameters(folder, header, netlist):
     return parameters
 
 
-def transistor_magnitude(folder, header, netlist):
+def transistor_run(folder, header, netlist):
+    """I, Q and magnitude of the transistor channel, and the instants at which it read them."""
     figures = run_spice(write_deck("model_channel", "model_channel.sp", folder, header, netlist), folder)
     outputs = need(figures, ("ri0", "rq0", "ri1", "rq1"), "model_channel")
-    return readings.magnitude(*outputs)
+    return readings.magnitude(*outputs), reading_instants(figures)
 
 
 def print_figures(figures):
@@ -331,13 +342,15 @@ def print_figures(figures):
 def model_bench():
     folder, header, netlist = environment()
     parameters = block_parameters(folder, header, netlist)
-    (_, model_i, model_q), = run_model(parameters, folder)
+    (transistor_i, transistor_q, transistors), instants = transistor_run(folder, header, netlist)
+    (_, model_i, model_q), = run_model(parameters, folder, instants=instants)
     model = math.hypot(model_i, model_q)
-    transistor_i, transistor_q, transistors = transistor_magnitude(folder, header, netlist)
     figures = {"error_pct": error_pct(model, transistors),
                "model_mag_mv": 1000 * model, "transistor_mag_mv": 1000 * transistors,
                "model_i_mv": 1000 * model_i, "model_q_mv": 1000 * model_q,
-               "transistor_i_mv": 1000 * transistor_i, "transistor_q_mv": 1000 * transistor_q}
+               "transistor_i_mv": 1000 * transistor_i, "transistor_q_mv": 1000 * transistor_q,
+               "first_reading_ms": instants["FIRST_READING_NS"] / 1e6,
+               "second_reading_ms": instants["SECOND_READING_NS"] / 1e6}
     print_figures(figures | parameters)
 
 

@@ -21,8 +21,9 @@ module model_bench;
     parameter real MODULATION_HZ = 10.0e3;
     parameter integer PHASES = 1;
 
-    // as in the transistor run: flip at a rising zero crossing, readings 200 cycles after the
-    // start and after the flip, 0.5 us before PHI1I rises
+    // Flip at a rising zero crossing, readings 0.5 us before PHI1I rises. The phase sweep reads
+    // 200 cycles after the start and after the flip; the model bench sets the transistor run's
+    // own instants instead.
     parameter real FLIP_NS = 20.1e6;
     parameter real FIRST_READING_NS = 20.0055e6;
     parameter real SECOND_READING_NS = 40.1055e6;

@@ -126,6 +126,33 @@ def test_missing_model_reading_fails():
         model.model_readings("\n".join(line for line in lines if not line.startswith("model_done")), 2)
 
 
+# instants of the transistor run
+
+def test_instants_of_the_channel_log():
+    with open(os.path.join(CASES, "model_channel_run.txt")) as handle:
+        figures = model.spice_figures(handle.read(), "model_channel_run.txt")
+    instants = model.reading_instants(figures)
+    i_value, q_value, _ = model.readings.magnitude(*model.need(figures, ("ri0", "rq0", "ri1", "rq1"), "log"))
+    assert (i_value, q_value) == pytest.approx((0.0493376, 0.00793675), rel=1e-5)
+    assert instants["FIRST_READING_NS"] == pytest.approx(10.0055e6)
+    assert instants["FLIP_NS"] == pytest.approx(10.1e6)
+    assert instants["SECOND_READING_NS"] == pytest.approx(20.1055e6)
+
+
+def test_instants_out_of_order_fail():
+    with pytest.raises(model.BenchError):
+        model.reading_instants({"flip_s": 10.1e-3, "first_reading_s": 20.1055e-3, "second_reading_s": 10.0055e-3})
+    with pytest.raises(model.BenchError):
+        model.reading_instants({"flip_s": 10.0e-3, "first_reading_s": 10.0055e-3, "second_reading_s": 20.1055e-3})
+
+
+def test_instants_missing_from_the_log_fail():
+    with open(os.path.join(CASES, "model_channel_run.txt")) as handle:
+        text = handle.read()
+    with pytest.raises(model.BenchError):
+        model.reading_instants(model.spice_figures(text.replace("flip_s", "flip"), "log"))
+
+
 # figures of the sweep and of the agreement
 
 def sweep(gain_i=1.0, gain_q=1.0, delay_deg=30.0, bent=None, phases=24):
@@ -238,6 +265,15 @@ def test_model_follows_a_halved_slope(tmp_path):
     halved = PARAMETERS | {"slope_v": 0.035}
     (_, i_value, q_value), = model.run_model(halved, str(tmp_path))
     assert math.hypot(i_value, q_value) == pytest.approx(expected_magnitude(halved), rel=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_model_reads_at_the_given_instants(tmp_path):
+    # 100 cycles after the start and after the flip, C2 still lacks about 1.5 (1 - a)^100 of its swing
+    instants = {"FLIP_NS": 10.1e6, "FIRST_READING_NS": 10.0055e6, "SECOND_READING_NS": 20.1055e6}
+    (_, i_value, q_value), = model.run_model(PARAMETERS, str(tmp_path), instants=instants)
+    unsettled = 1 - 1.5 * (1 - PARAMETERS["share_i"]) ** 100
+    assert math.hypot(i_value, q_value) == pytest.approx(expected_magnitude(PARAMETERS) * unsettled, rel=0.003)
 
 
 def test_model_needs_every_parameter(tmp_path):
