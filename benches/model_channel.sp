@@ -2,13 +2,13 @@ model_channel: I and Q of the transistor channel at 20 nA, modulation at 0 then 
 .include channel.inc
 .include trim_idle.inc
 
-* Readings 100 cycles after the start and after the flip, 0.5 us before PHI1I rises. C2 and the
-* amplifier's high-pass are still settling there, so the model bench reads its own run at the
+* Readings 120 cycles after the start and after the flip, 0.5 us before PHI1I rises. C2 and the
+* amplifier's DC level are still settling there, so the model bench reads its own run at the
 * instants that this run echoes, not at a settled value.
 * The flip falls on a rising zero crossing, as in the magnitude bench. The amplifier's DC level
 * recovers slowly from a flip, and a flip on a falling crossing read 200 cycles later gave 2.5 mV
 * more swing at 180 degrees.
-.param cycles=100
+.param cycles=120
 .param idc=20n depth=0.015 fmod=10k
 .param tflip={(cycles+1)*period} tread0={cycles*period+5.5u} tread1={(2*cycles+1)*period+5.5u}
 .csparam tflip={tflip}

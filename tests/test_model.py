@@ -133,17 +133,17 @@ def test_instants_of_the_channel_log():
         figures = model.spice_figures(handle.read(), "model_channel_run.txt")
     instants = model.reading_instants(figures)
     i_value, q_value, _ = model.readings.magnitude(*model.need(figures, ("ri0", "rq0", "ri1", "rq1"), "log"))
-    assert (i_value, q_value) == pytest.approx((0.0493376, 0.00793675), rel=1e-5)
-    assert instants["FIRST_READING_NS"] == pytest.approx(10.0055e6)
-    assert instants["FLIP_NS"] == pytest.approx(10.1e6)
-    assert instants["SECOND_READING_NS"] == pytest.approx(20.1055e6)
+    assert (i_value, q_value) == pytest.approx((0.0563196, 0.00911735), rel=1e-5)
+    assert instants["FIRST_READING_NS"] == pytest.approx(12.0055e6)
+    assert instants["FLIP_NS"] == pytest.approx(12.1e6)
+    assert instants["SECOND_READING_NS"] == pytest.approx(24.1055e6)
 
 
 def test_instants_out_of_order_fail():
     with pytest.raises(model.BenchError):
-        model.reading_instants({"flip_s": 10.1e-3, "first_reading_s": 20.1055e-3, "second_reading_s": 10.0055e-3})
+        model.reading_instants({"flip_s": 12.1e-3, "first_reading_s": 24.1055e-3, "second_reading_s": 12.0055e-3})
     with pytest.raises(model.BenchError):
-        model.reading_instants({"flip_s": 10.0e-3, "first_reading_s": 10.0055e-3, "second_reading_s": 20.1055e-3})
+        model.reading_instants({"flip_s": 12.0e-3, "first_reading_s": 12.0055e-3, "second_reading_s": 24.1055e-3})
 
 
 def test_instants_missing_from_the_log_fail():
