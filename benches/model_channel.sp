@@ -4,7 +4,8 @@ model_channel: I and Q of the transistor channel at 20 nA, modulation at 0 then 
 
 * Readings 120 cycles after the start and after the flip, 0.5 us before PHI1I rises. C2 and the
 * amplifier's DC level are still settling there, so the model bench reads its own run at the
-* instants that this run echoes, not at a settled value.
+* instants that this run echoes, not at a settled value. At 100 cycles the outputs' slow DC drift,
+* which the model lacks, still differed between the two readings and moved error_pct by up to 1.2%.
 * The flip falls on a rising zero crossing, as in the magnitude bench. The amplifier's DC level
 * recovers slowly from a flip, and a flip on a falling crossing read 200 cycles later gave 2.5 mV
 * more swing at 180 degrees.

@@ -22,8 +22,8 @@ module model_bench;
     parameter integer PHASES = 1;
 
     // Flip at a rising zero crossing, readings 0.5 us before PHI1I rises. The phase sweep reads
-    // 200 cycles after the start and after the flip; the model bench sets the transistor run's
-    // own instants instead.
+    // 200 cycles after the start and after the flip, and the model bench passes the transistor
+    // run's own instants.
     parameter real FLIP_NS = 20.1e6;
     parameter real FIRST_READING_NS = 20.0055e6;
     parameter real SECOND_READING_NS = 40.1055e6;

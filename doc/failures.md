@@ -407,3 +407,43 @@ The trim now starts after 40 LO cycles instead of 60, since the samplers' own ch
 builds up on C2 (Samplers' charge built up on C2 above). Not fixed: the sign-off with the model,
 logic and flow benches is still over 180 CPU minutes; the README has the figure of the last
 clean-clone run.
+
+The model bench read its transistor channel 200 cycles after the start and after a flip, 401 LO
+cycles that took about 330 to 350 of its 385 to 406 CPU s a corner. The channel run now flips at
+cycle 121 and reads 120 cycles after the start and after the flip. C2 and the amplifier's DC level
+are still settling there, so the model reads its own time-domain run at the instants that the
+channel run echoes, and the bench prints them (first_reading_ms 12.0055, second_reading_ms
+24.1055). The times are the user CPU of `signoff sim signoff/pewphasepixel.toml model --corner C -j
+1 --out /tmp/h_modelcpu_C` under /usr/bin/time, two runs at once on the shared 8-core machine. The
+magnitudes are in mV.
+
+| Corner | CPU s before | CPU s after | error_pct before | error_pct after | Model before | Model after | Transistors before | Transistors after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 397.5 | 245.3 | 0.120 | 0.019 | 51.316 | 50.655 | 51.255 | 50.664 |
+| ss | 385.2 | 238.0 | 1.395 | 0.937 | 46.970 | 46.278 | 46.324 | 45.848 |
+| ff | 406.1 | 249.2 | 3.095 | 2.908 | 55.980 | 55.394 | 57.768 | 57.053 |
+
+The largest move is 0.46% at ss, against 0.69%, a tenth of the margin at ff. The phase sweep, whose
+model still reads 200 cycles after the start and after the flip, gave ripple_db 0.0034543 and
+phase_error_deg 0.01137 at tt in 74.6 CPU s (`signoff sim signoff/pewphasepixel.toml phase_sweep
+--corner tt -j 1`), which round to the figures of the last clean-clone run.
+
+Shorter channel runs moved error_pct too far, because the outputs carry a slow DC drift that the
+model lacks and that differs between the two readings when they come early. The error_pct of each
+run tried is below, with the model read at the same instants as the transistors each time.
+
+| Channel run | tt | ss | ff | CPU s a corner |
+|---|---|---|---|---|
+| flip at cycle 101, readings 100 cycles after the start and the flip | 0.259 | 0.446 | 4.316 | 222 to 239 |
+| two runs from the operating point at 0 and 180 degrees, read 100 cycles in | not run | 0.738 | 2.795 | 211 to 218 |
+| two runs as above, read 110 cycles in | 2.459 | 0.915 | 2.656 | 220 to 248 |
+| flip at cycle 131, readings 130 cycles after the start and the flip | not run | not run | 2.739 | 272 |
+
+Two separate runs were meant to give both readings the same drift. At tt, with C2's remaining share
+taken out by hand, both outputs of the run at 180 degrees sat about 2.3 mV lower against their
+settled values than those of the run at 0 degrees, so the drift was not the same in the two runs.
+
+The demodulator core's two runs keep their 50 cycles and their 0.5 us step. Fitting the same runs
+over their first 40 or 35 cycles moved sample_gain_q at ss from 0.9809 to 0.9838 and 0.9906, and a
+1 us maximum step (`tran 0.5u 5.01m 0 1u` in a copy of the ss run folder) moved it to 0.9842 and
+saved 7 CPU s.
