@@ -414,7 +414,7 @@ cycle 121 and reads 120 cycles after the start and after the flip. C2 and the am
 are still settling there, so the model reads its own time-domain run at the instants that the
 channel run echoes, and the bench prints them (first_reading_ms 12.0055, second_reading_ms
 24.1055). The times are the user CPU of `signoff sim signoff/pewphasepixel.toml model --corner C -j
-1 --out /tmp/h_modelcpu_C` under /usr/bin/time, two runs at once on the shared 8-core machine. The
+1 --out DIR` under /usr/bin/time, two runs at once on the shared 8-core machine. The
 magnitudes are in mV.
 
 | Corner | CPU s before | CPU s after | error_pct before | error_pct after | Model before | Model after | Transistors before | Transistors after |
