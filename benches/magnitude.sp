@@ -2,17 +2,20 @@ magnitude: I, Q and magnitude at 20 nA and 500 nA, modulation at 0 then 180 degr
 .include channel.inc
 .include trim_idle.inc
 
-.param idc=20n depth=0.015 fmod=10k tflip=20.5m
+.param idc=20n depth=0.015 fmod=10k tflip=15.5m
 bpd PD 0 i={idc}*(1+{depth}*sin(2*pi*{fmod}*time)*(time < {tflip} ? 1 : -1))
 
 .options klu
 
 .control
 save v(outi) v(outq)
-* readings 204 cycles after the start and after the flip, 0.5 us before PHI1I rises,
+* readings 154 cycles after the start and after the flip, 0.5 us before PHI1I rises,
 * each with its twin ten cycles earlier
-let tread0 = 6u + 204*100u - 0.5u
-let tread1 = 6u + 409*100u - 0.5u
+* C2 still moves up to 0.48 mV over the last 10 cycles after the flip at ff, but the same
+* share is left in both halves, so the magnitude moved by at most 0.1 mV against readings
+* at cycle 204.
+let tread0 = 6u + 154*100u - 0.5u
+let tread1 = 6u + 309*100u - 0.5u
 let tb0 = tread0 - 1m
 let tb1 = tread1 - 1m
 let i0 = vector(2)
@@ -27,7 +30,7 @@ let level = 0
 foreach current 20n 500n
   alterparam idc=$current
   reset
-  tran 1u 40.91m
+  tran 1u 30.91m
   meas tran ri0 find v(outi) at=$&tread0
   meas tran rq0 find v(outq) at=$&tread0
   meas tran ri1 find v(outi) at=$&tread1

@@ -462,6 +462,22 @@ over their first 40 or 35 cycles moved sample_gain_q at ss from 0.9809 to 0.9838
 1 us maximum step (`tran 0.5u 5.01m 0 1u` in a copy of the ss run folder) moved it to 0.9842 and
 saved 7 CPU s.
 
+The magnitude bench now flips at cycle 155 and reads 154 cycles after the start and after the flip
+(309 LO cycles a run) instead of 204 (409). Both decks ran once at tt, ss and ff on the shielded core,
+three runs of each at once (`signoff sim signoff/pewphasepixel.toml magnitude --corner tt,ss,ff -j
+3`), and took 1932 against 1497 CPU s for the three corners:
+
+| Corner | mag_20n_mv, 204 then 154 cycles | ratio_db | settle_10cycle_500n_mv |
+|---|---|---|---|
+| tt | 49.797, 49.762 | -1.8222, -1.8212 | 0.020, 0.157 |
+| ss | 45.607, 45.679 | -1.9962, -1.9561 | 0.019, 0.144 |
+| ff | 57.337, 57.242 | -1.5275, -1.5351 | 0.122, 0.479 |
+
+The largest moves are 0.095 mV of magnitude at ff against a tenth of its margin of 1.56 mV, and
+0.040 dB of ratio at ss against 0.100 dB. C2 moves more over the 10 cycles before each reading, up
+to 0.48 mV at ff, but about the same share is left in both halves, so their half difference moves
+much less. The 0.1 mV that we held those drifts to before was our own choice, not a row.
+
 ## Trim deck stepped at trtol 1
 ngspice sets trtol to 1 in any deck that holds an a-device (it prints "Reducing trtol to 1 for
 xspice 'A' devices"), so the trim deck, the only one with the co-simulated logic and its bridges,
