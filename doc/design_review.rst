@@ -32,8 +32,8 @@ its figure or the reason it is still open. Figures name the bench and corner tha
    * - R3
      - Benches that start with C1 and C2 floating carry up to 6 mV of start-up error after 150 cycles.
      - high
-     - Every long bench holds all four phases high through the operating point and reads at least 200 cycles after a start or a flip.
-     - magnitude prints the change over the 10 cycles before each reading (settle_10cycle_*_mv), the trim bench drift_before_10cycle_mv. magnitude moved 0.010 to 0.041 mV and settling 0.020 to 0.046 mV over the 10 cycles before their readings at tt, ss and ff, with settling read at cycle 200 (``signoff sim ... --corner C``). The drawn core's own bench reads its gains over cycles 160 to 169 of 170, where about 0.15% of the step is left with its measured a of 1/25, and prints 0.030 to 0.044 mV of change over its last 10 cycles (doc/failures.md). The trim bench starts at cycle 60 to hold the CPU budget and prints its drift over the 10 cycles before the trim (R29).
+     - Every long bench holds all four phases high through the operating point and reads its outputs once C2 has settled: settling at cycle 200, magnitude 154 cycles after the start and after the flip, and the model bench 120 cycles in, at the same instants as the model's own run.
+     - magnitude prints the change over the 10 cycles before each reading (settle_10cycle_*_mv), the trim bench drift_before_10cycle_mv. settling moved 0.020 to 0.046 mV over the 10 cycles before its reading at cycle 200 at tt, ss and ff (``signoff sim ... --corner C``). Reading magnitude at cycle 154 instead of 204 left up to 0.48 mV of movement over the last 10 cycles after the flip at ff, the same share in both halves, and moved the magnitude by at most 0.1 mV and the ratio by at most 0.04 dB (doc/failures.md, speed changes). The drawn core's own bench reads its gains over cycles 160 to 169 of 170, where about 0.15% of the step is left with its measured a of 1/25, and prints 0.030 to 0.044 mV of change over its last 10 cycles (doc/failures.md). The trim bench starts at cycle 60 to hold the CPU budget and prints its drift over the 10 cycles before the trim (R29).
    * - R4
      - A fixed-gate pseudo-resistor gives a time constant near 0.5 s at ss, 0 C, so the OTA stays railed after power-up or a light step.
      - high

@@ -51,8 +51,9 @@ period, with 2 ns edges through 1 kOhm, which leaves 1.5 us between consecutive 
 
 Each output moves towards the sampled value by a fixed share of the difference in every LO cycle
 (about 1/25 on the drawn core), so a change of the modulation settles to 5% in 71 to 80 cycles
-(settling row in Results). Our benches read the outputs at least 200 cycles (20 ms)
-after the modulation starts or its phase changes.
+(settling row in Results). Readings are valid about 150 cycles (15 ms) after the modulation
+starts or its phase changes, when less than 0.5% of the step is left, and our magnitude bench reads
+there.
 
 ### Power-up and waits
 
