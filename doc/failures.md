@@ -516,3 +516,18 @@ trim --corner tt,ss,ff --samples 0 -j 3`) then read offsets before the trim of -
 -1.63 mV and drifts of +0.035, +0.050 and -0.057 mV over the 10 cycles before it at tt, ss and ff,
 I and Q within 0.03 mV of each other. The drift left is the amplifier's DC output settling to the
 LO's kicks over its high-pass time constant from the operating point, where the LO is held.
+
+## Buffer's own offset sets the nominal offset before the trim
+With the build-up through C2 gone and the trim bench started at code 16, the nominal outputs sit
+-0.86, -0.53 and -1.63 mV from VREF before the trim at tt, ss and ff, against 1 mV aimed at. Most of
+it is the buffer's systematic offset, which buffer_loop prints as -0.84, -0.75 and -1.00 mV
+(`signoff sim signoff/pewphasepixel.toml buffer_loop --corner tt,ss,ff`). The second-stage driver
+(nfet_01v8, W 10 um, L 0.5 um) carries five units of current at a far lower current density than
+the first stage's mirror diode (W 3 um, L 12 um, one unit), so the mirror's drain and the driver's
+gate want different voltages and the first stage takes up the difference as input offset.
+
+Not fixed yet. In copies of the tree, a driver with the mirror's density (W 5 um, L 4 um) read
+-0.05, -0.04 and -0.06 mV with phase margins of 59.2, 63.8 and 53.1 degrees, and W 2.5 um, L 2 um
+read +0.17, +0.20 and +0.13 mV with 61.0, 65.1 and 55.5 degrees, against 72.0, 74.8 and 68.3
+degrees now (same command on each copy). The driver is drawn inside the core, so the change comes
+with the core's layout and the buffer's compensation re-set for margin at ff.
