@@ -163,7 +163,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The trim's reach is centred 6 mV from the offsets it trims, their spread is twice the budget, and the systematic part still builds up through C2 when the trim starts.
      - high
      - The systematic part removed at its source, the common random part cut to about 3.5 mV sigma, a settled start.
-     - Partly fixed. The LO complements now come from a third kit inverter, so each sampler's nfet opens before its dummies turn on; before that S2 left 0.13 mV on C2 every cycle (schematic core, doc/failures.md). The nominal offsets before the trim went from +6.45, +5.24 and +6.78 mV to +1.51, +1.32 and +1.13 mV at tt, ss and ff (``signoff sim signoff/pewphasepixel.toml trim --corner tt,ss,ff --samples 0``), still above the 1 mV aimed at. In the clean-clone CI run of 7f10252 trim_yield reads 1 (40 of 40 at ss), 1 of 80 searches ends at a rail, the worst output after the trim is 1.23 mV, and the offsets before it average +0.85 and +0.69 mV with sigmas of 5.66 and 5.87 mV (correlation 0.87), so the common random part is not yet cut. About 2.3 mV still builds up through C2 from the drawn LO wiring (PHI2I couples 0.29 fF and PHI2IB 0.13 fF to C2 of I), and the outputs drift by up to 0.25 mV over the 10 cycles before the trim at cycle 40, against the 0.05 mV of a settled start.
+     - Partly fixed. The LO complements now come from a third kit inverter, so each sampler's nfet opens before its dummies turn on; before that S2 left 0.13 mV on C2 every cycle (schematic core, doc/failures.md). VSS shields between the drawn LO lines and the held nodes took the wiring's imbalance from 0.29 against 0.13 fF (PHI2I and PHI2IB onto C2 of I) to 0.111 against 0.100 fF, and the build-up through C2 at tt from about 2.6 mV to 0.1 mV over 100 cycles. The trim bench now holds the codes at 16 through its operating point, which d_cosim could not, and the nominal offsets before the trim read -0.86, -0.53 and -1.63 mV at tt, ss and ff with drifts of +0.035, +0.050 and -0.057 mV over the 10 cycles before it (``signoff sim signoff/pewphasepixel.toml trim --corner tt,ss,ff --samples 0 -j 3``). The offset left is mostly the buffer's own, -0.84, -0.75 and -1.00 mV in buffer_loop, from its second-stage driver's current density; a driver at the mirror's density read within 0.06 mV in a copy of the tree, and waits for the core's layout (doc/failures.md). Over the 40 samples at ss (``signoff sim signoff/pewphasepixel.toml trim --corner ss -j 5``) trim_yield reads 1, 1 of 80 searches ends at a rail (sample 38), the worst output after the trim is 1.20 mV (sample 6), and the offsets before it average -0.92 and -1.07 mV with sigmas of 5.67 and 5.88 mV (correlation 0.87, 5.60 mV common and 1.45 mV differential), so the common random part is not yet cut. 34 of the 40 samples still drift by more than 0.05 mV over the 10 cycles before the trim, up to 0.20 mV (sample 19).
    * - R30
      - amp_loop's signal offset moves by several mV with the step and tolerances alone, because the defaults sit above the element's pA and fF scale.
      - high
