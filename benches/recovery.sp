@@ -49,6 +49,34 @@ let drift_i_mv = abs(final_i - prev_i)*1e3
 let drift_q_mv = abs(final_q - prev_q)*1e3
 let drift_mv = max(drift_i_mv, drift_q_mv)
 
+* level before a light step, and its drift over the 10 LO cycles before it
+* A shift to the final value means little if the start itself was still moving.
+if powerup_cs = 0
+  let tbefore = tref - 1m
+  let tearly = tref - 1.1m
+  let tlate = tref - 100u
+  set tref = "$&tref"
+  set tbefore = "$&tbefore"
+  set tearly = "$&tearly"
+  set tlate = "$&tlate"
+  meas tran before_i avg v(outi) from=$tbefore to=$tref
+  meas tran before_q avg v(outq) from=$tbefore to=$tref
+  meas tran early_i avg v(outi) from=$tearly to=$tbefore
+  meas tran early_q avg v(outq) from=$tearly to=$tbefore
+  meas tran late_i avg v(outi) from=$tlate to=$tref
+  meas tran late_q avg v(outq) from=$tlate to=$tref
+  let shift_i_mv = (final_i - before_i)*1e3
+  let shift_q_mv = (final_q - before_q)*1e3
+  let shift_mv = max(abs(shift_i_mv), abs(shift_q_mv))
+  let start_drift_i_mv = (late_i - early_i)*1e3
+  let start_drift_q_mv = (late_q - early_q)*1e3
+  echo "shift_i_mv = $&shift_i_mv"
+  echo "shift_q_mv = $&shift_q_mv"
+  echo "shift_mv = $&shift_mv"
+  echo "start_drift_i_mv = $&start_drift_i_mv"
+  echo "start_drift_q_mv = $&start_drift_q_mv"
+end
+
 * last time outside 1 mV of the final value, after the step or the ramp
 * Every point counts, not one reading a cycle, so LO ripple above 1 mV would show here.
 let after = time gt tref

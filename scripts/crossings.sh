@@ -18,11 +18,15 @@ ss_lowpass ss_lowpass -
 ff_highpass ff_highpass -
 "
 
-# name and --at of each recovery case
+# name and --at of each recovery case, in the order they start
+# The slowest cases of earlier runs and the small steps go first, so a run cut short
+# still has the waits and the shifts.
 CASES="
 powerup powerup=1
-20n_500n ilight=20n,istep=500n
 500n_20n ilight=500n,istep=20n
+20n_19n ilight=20n,istep=19n
+20n_21n ilight=20n,istep=21n
+20n_500n ilight=20n,istep=500n
 40n_20n ilight=40n,istep=20n
 "
 
@@ -111,7 +115,7 @@ lowest_corner() {
 
 # power-up and light steps at ss and at the lowest high-pass corner
 recovery() {
-  local lowest hz name corner at case settings places place
+  local lowest hz name corner at case settings places place all
   lowest=$(lowest_corner)
   if [ -z "$lowest" ]; then
     echo "no amp_loop result in $LOGS; run the blocks first" >&2
@@ -122,16 +126,17 @@ recovery() {
   places="ss ss -"
   [ "$name" = ss ] || places="$places
 $name $corner $at"
-  while read -r place corner at; do
-    while read -r case settings; do
-      [ -n "$case" ] || continue
+  while read -r case settings; do
+    [ -n "$case" ] || continue
+    while read -r place corner at; do
+      all=$settings
       if [ "$at" != - ]; then
-        settings="$settings,$at"
+        all="$all,$at"
       fi
       throttle
-      simulate "rec_${place}_$case" "$corner" "$settings" recovery &
-    done <<< "$CASES"
-  done <<< "$places"
+      simulate "rec_${place}_$case" "$corner" "$all" recovery &
+    done <<< "$places"
+  done <<< "$CASES"
   drain
 }
 
