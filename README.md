@@ -98,9 +98,10 @@ come from C2 (doc/failures.md). The trim bench runs at reltol
 The noise estimate adds the photodiode's shot noise, the sampler's folding and kT/C to .noise runs
 of the photoreceptor and the OTA on their loads, because .noise finds no operating point with the
 feedback element in the circuit. Outside CI, `make crossings` runs each block's bench at five
-crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, schematic core,
-before the LO complement change): every recovery met the 100 ms bound, the slowest 54.3 ms after a
-drop from 500 to 20 nA.
+crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, extracted
+core): at ss every recovery met the 100 ms bound, the slowest 53.4 ms after power-up, and every light
+step shifted the outputs by 0.15 mV or less, but at ff with high passives the light-step runs had not
+settled after 130 ms.
 
 ## CPU time
 
@@ -147,7 +148,7 @@ with its reason, so the channel is not yet signed off.
 ## Commands
 
     make            # trim logic for Icarus and Yosys, leaf netlists from xschem, the core's layout
-    make crossings  # the crossings of the ranges, power-up and light steps (outside CI, about an hour)
+    make crossings  # the crossings of the ranges, power-up and light steps (outside CI, about 105 minutes on 3 cores)
     make typical    # the channel at typical: I, Q and magnitude
     make test       # the tests: pytest, then signoff run on each configuration, then the pending list
 

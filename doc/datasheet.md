@@ -65,10 +65,13 @@ and keeps them there until a trim. The amplifier's feedback element has a high-p
 | VDD reaches its value | 100 ms |
 | a change of the DC light level | 100 ms |
 
-The 100 ms bound comes from the power-up and light-step runs of `make crossings` (doc/crossings.md).
-Every case recovered to within 1 mV of its final value inside the bound, the slowest after a drop
-from 500 to 20 nA (54.3 ms). Note that these runs used the schematic core. The full runs on the
-extracted core have not been made yet.
+The 100 ms waits come from the power-up and light-step runs of `make crossings` on the extracted core
+(doc/crossings.md, tree at commit 3df3cfa). At ss every case recovered to within 1 mV of its final
+value inside them, the slowest after power-up (53.4 ms, `signoff sim build/cx/crossings.toml recovery
+--samples 0 -j 1 --corner ss --at powerup=1`) and the slowest light change a drop from 500 to 20 nA
+(48.3 ms). At ff with high passives the power-up took 30.5 ms, but after every light change the
+outputs were still moving by up to 0.63 mV per 10 ms at the end of the run, so the wait after a light
+change is not yet confirmed at that corner.
 
 ### Trim sequence
 
