@@ -166,7 +166,8 @@ failed, because OUTI still moved by 0.62 to 0.63 mV and OUTQ by 0.16 to 0.17 mV 
 The five runs end at the same values to within 0.02 mV (OUTI 1.81 to 1.82 mV and OUTQ 2.59 to
 2.61 mV below VREF), whatever the step, and in all five both outputs were already rising by 0.19 to
 0.27 mV over the 10 cycles before the step. The drift therefore comes from the start at the
-operating point and not from the light step, and the printed shifts of 0.28 and -0.46 mV cannot be judged against 0.5 mV (Failures).
+operating point and not from the light step, and the printed shifts of 0.28 and -0.46 mV cannot be
+judged against 0.5 mV (Failures).
 
 Against the schematic run of commit b7b6841, the readable times moved by less than 0.5 ms at ss
 (power-up 53.86 to 53.38 ms, 20 to 500 nA 33.49 to 33.55 ms, 500 to 20 nA 48.30 to 48.28 ms, 40 to
