@@ -203,4 +203,4 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - After a small light change the outputs settle about 2 mV away from their level before it.
      - high
      - Find whether the element's pA nodes, a light-level dependence or a numerical charge error sets it, and mend it at its source.
-     - Open; the recovery runs do not yet print the shift (pending crossings).
+     - Open. The recovery runs of make crossings now print each output's shift from its level before a light step and its drift before the step. With DC light on the extracted core, light steps at ss of 5% both ways and of 2 and 25 times shifted OUTI and OUTQ by at most 0.15 mV against 0.5 mV, from starts that moved at most 0.02 mV. At ff with high passives the outputs were still drifting when each run ended, so the shifts there (up to 0.46 mV) cannot be judged, and the failing case, a step with the modulation running, is not yet run (doc/crossings.md, pending crossings).
