@@ -63,7 +63,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The CI time was underestimated (20 to 30 minutes on 8 cores).
      - medium
      - Time the longest runs and keep the whole run within 25 minutes on 8 cores.
-     - The README states the measured time of the whole sign-off run and of its longest bench. An earlier .ci/run on the schematic core took 23.1 minutes on 8 cores (158 CPU minutes). With the extracted core, the model, logic and flow benches and the trim at reltol 1e-4, the clean-clone run of 7f10252 took 267.8 CPU minutes, of which the 40 trim samples at ss took 135.5 and magnitude 39.8 (R28; the README has each bench's share).
+     - The README states the measured time of the whole sign-off run and of its longest bench. An earlier .ci/run on the schematic core took 23.1 minutes on 8 cores (158 CPU minutes). With the extracted core, the model, logic and flow benches and the trim at reltol 1e-4, the clean-clone run of 7f10252 took 267.8 CPU minutes and 38.1 wall minutes, and after the cuts of R28 the run of 8501027 took 174.9 CPU minutes and 26.3 wall minutes, of which the 40 trim samples at ss took 71.7 and amp_loop 26.8 (R28; the README has each bench's share).
    * - R10
      - The pseudo-resistor's well, tied to the middle node, sends its junction leakage and photocurrent through a teraohm half-element (10.7 mV at 24 fA, 62 mV at 0.5 pA at tt).
      - high
@@ -157,8 +157,8 @@ its figure or the reason it is still open. Figures name the bench and corner tha
    * - R28
      - The sign-off cost at least 4 CPU hours, which a 2-core CI machine cannot finish within 120 minutes.
      - high
-     - KLU in every transient deck but noise, settling read at cycle 200, core runs of 170 cycles, a 20 ns step and 10 halvings in the comparator search, the trim clock gated to the trim; the configurations share the cores without oversubscribing them, and .ci/run prints its CPU and wall minutes.
-     - Open. .ci/run on a clean clone of 7f10252, with the model, logic and flow benches in, printed 267.8 CPU minutes and 38.1 wall minutes on 8 cores, over the 180 CPU minutes; the trim takes 135.5 of them (README, CPU time). Three attempts are recorded in doc/failures.md: the speed changes above (232.8 CPU minutes before the new benches), the LO cycles before the trim at the default tolerances (110 against 187 CPU s a sample, but offsets moved by up to 0.85 mV and two held codes by one LSB) and the signal-offset bench's tolerances (over 25 CPU minutes a sample). The trim now starts after 40 LO cycles (R29). The same settling run took 137 to 246 CPU s at different times on this shared machine, so the printed minutes move with its load.
+     - KLU in every transient deck but noise, settling read at cycle 200, magnitude at 154 cycles, core runs of 170 cycles, a 20 ns step and 10 halvings in the comparator search, the trim clock gated to the trim and its deck at trtol 7, the model's channel run of 241 cycles; the configurations share the cores without oversubscribing them, and .ci/run prints its CPU and wall minutes.
+     - .ci/run on a clean clone of 8501027, with the model, logic and flow benches in, printed 174.9 CPU minutes and 26.3 wall minutes on 8 cores, within 180 but not within the 150 aimed at (README, CPU time, with each bench's share). Earlier runs printed 267.8 (7f10252), 255.2 and 228.3 minutes. The cut came from the trim deck, which ngspice had run at trtol 1 because it holds a-devices (135.5 to 71.7 minutes for the 40 samples, decisions and codes unchanged on two samples at ss), from the magnitude bench read 154 cycles after the start and the flip, and from the model bench's channel run of 241 cycles read at the model's own instants; each check is in doc/failures.md. The figure moves with the load of this shared machine by up to a sixth.
    * - R29
      - The trim's reach is centred 6 mV from the offsets it trims, their spread is twice the budget, and the systematic part still builds up through C2 when the trim starts.
      - high
@@ -168,7 +168,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - amp_loop's signal offset moves by several mV with the step and tolerances alone, because the defaults sit above the element's pA and fF scale.
      - high
      - Tolerances below that scale, chosen so that halving the step moves the figure by at most 0.3 mV.
-     - Open (signal_offset pending). The trim bench showed the same effect: the offsets before the trim moved by up to 0.9 mV between the default tolerances and the comparator's (doc/failures.md).
+     - Open (signal_offset pending, 1.61, 2.32 and 4.66 mV at tt, ss and ff in the clean-clone run of 8501027). The trim bench showed the same effect: the offsets before the trim moved by up to 0.9 mV between the default tolerances and the comparator's, and at the default tolerances a whole trim sample ended 12 to 19 mV off (doc/failures.md).
    * - R31
      - The failure note blamed the coupling between the C2 nodes of I and Q, which cannot draw a kick from vamp.
      - medium

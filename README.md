@@ -43,18 +43,16 @@ The demodulator core is drawn (layout/demod_core.tcl, picture in doc/demod_core_
 channel bench simulates its extraction; the other blocks are schematics (xschem leaves and SPICE upper
 levels, kit models). signoff's table labels the channel's rows "on the schematic", because not every
 block of the channel has a layout, while its notes list every cell that was simulated from a netlist
-and demod_core is not among them. The channel's figures come from the whole `signoff run
-signoff/pewphasepixel.toml` that `.ci/run` made on a clean clone of 7f10252 (its spec/table.md and
-the benches' logs), unless a row says otherwise; a second clean-clone run, of ec3c1ba, gave the same
-figures in every row.
+and demod_core is not among them. The figures come from the whole sign-off that `.ci/run` made on a
+clean clone of 8501027 (its spec/table.md, spec/values.csv and the benches' logs).
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
-| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 51.26 | 46.33 | 57.78 | core extracted | met |
-| dc_independence (dB, 20 against 500 nA) | within 3 | -1.46 | -1.95 | -1.67 | core extracted | met |
-| settling (cycles to 5%) | 60 to 130 | 80 | 71 | 76 | core extracted | met |
+| magnitude_typical, magnitude (mV at 20 nA) | at least 30 | 49.76 | 45.68 | 57.24 | core extracted | met |
+| dc_independence (dB, 20 against 500 nA) | within 3 | -1.82 | -1.96 | -1.54 | core extracted | met |
+| settling (cycles to 5%) | 60 to 130 | 65 | 68 | 69 | core extracted | met |
 | trim_yield (share within 2 mV, 40 samples at ss) | at least 0.95 | | 1 (40 of 40) | | core extracted | met |
-| offset_before_trim (sigma, stretch) | reported | | 5.66 mV | | core extracted | measured |
+| offset_before_trim (sigma, stretch) | reported | | 5.67 mV | | core extracted | measured |
 | codes_match_i, codes_match_q (40 samples at ss, project rows) | 1 | | 1 in every sample | | core extracted | met |
 | comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | schematic | met |
 | ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | met |
@@ -63,37 +61,36 @@ figures in every row.
 | bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | met |
 | supply_current (uA, trim idle) | at most 30 | 11.47 | | | core extracted | met |
 | comparator_reset (V, CMP after the power-up reset, project row) | -0.1 to 0.1 | 2.1e-9 | 5.1e-10 | 3.3e-8 | core extracted | met |
-| model_agreement (%, model against transistors at 20 nA) | at most 10 | 0.12 | 1.40 | 3.10 | model, and core extracted | met |
-| model_phase_sweep_magnitude (dB, stretch) | at most 0.5 | 0.0035 | 0.0137 | 0.0123 | model | met |
-| model_phase_sweep_phase (deg, stretch) | at most 3 | 0.011 | 0.046 | 0.041 | model | met |
+| model_agreement (%, model against transistors at 20 nA) | at most 10 | 2.29 | 1.82 | 2.83 | model, and core extracted | met |
+| model_phase_sweep_magnitude (dB, stretch) | at most 0.5 | 0.0046 | 0.0247 | 0.0032 | model | met |
+| model_phase_sweep_phase (deg, stretch) | at most 3 | 0.015 | 0.082 | 0.011 | model | met |
 | depth_noise (stretch, estimate from .noise) | at most 0.05% | 0.0291 | 0.0301 | 0.0294 | schematic front end | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | trim_sar in Icarus | met |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 793.27 ns, 0.218 ns | | | trim_sar routed on sky130hd | met |
-| signal_offset (mV, project row) | at most 3 | 2.23 | 1.45 | 5.02 | core extracted (as load) | missed at ff, pending |
+| signal_offset (mV, project row) | at most 3 | 1.61 | 2.32 | 4.66 | core extracted (as load) | missed at ff, pending |
 | highpass_corner (Hz, project row) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | met |
 | dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | schematic | met |
 
 The flow's slacks are the worst of its own slow and fast corners, each with a 5% derate, so they sit
 in the tt column. The drawn core's own configuration, `signoff run signoff/demod_core.toml`, ends in
-SIGNOFF PASS: DRC and LVS clean, its sampling gain 0.976, 0.976 and 0.974 for I (at least 0.9) and its
-settling 73, 75 and 72 cycles at tt, ss and ff, all on the extraction, and its planted fault (a C2
-unit left off its net) caught by LVS. These are from a run of that configuration alone after the LO
-shields were drawn. The channel's configuration holds three planted faults, each
-caught: the bias start-up device's drain on a net of its own (bias_startup), an OTA mirror device
-wired as a diode, which also drops the model bench's amplifier gain from 50 to about 10 (ota_gain),
-and the trim logic's half-up rounding dropped (logic_bench).
+SIGNOFF PASS in the same CI run: DRC and LVS clean, its sampling gains and settling met on the
+extraction at tt, ss and ff, and its planted fault (a C2 unit left off its net) caught by LVS. The
+channel's configuration holds three planted faults, each caught: the bias start-up device's drain on
+a net of its own (bias_startup), an OTA mirror device wired as a diode, which also drops the model
+bench's amplifier gain from 50 to about 10 (ota_gain), and the trim logic's half-up rounding dropped
+(logic_bench).
 
 Each LO phase reaches its switches together with a complement from a third kit inverter, so each
-sampler's nfet opens before its dummies turn on. With the complement from the first inverter the
-samplers' charge built up on C2 to about +5 to +7 mV from VREF before the trim. Now the nominal
-outputs sit +1.51, +1.32 and +1.13 mV from VREF before a trim at tt, ss and ff, and over the 40
-samples at ss the offsets before the trim average +0.85 and +0.69 mV with sigmas of 5.66 and 5.87 mV.
-One of the 80 searches ends at a rail, and the worst output after the trim is 1.23 mV (sample 23).
-Those figures predate the VSS shields around the drawn core's LO wiring, which cut the build-up
-through C2 at tt from about 2.6 to 0.1 mV over 100 cycles. One nominal trim run at tt since then reads
--0.45 mV before the trim and -0.19 mV of drift over the 10 cycles before it, a drift that does not
-come from C2 (doc/failures.md). The trim bench runs at reltol
-1e-4 because its decisions moved with the solver's tolerances.
+sampler's nfet opens before its dummies turn on, and VSS shields keep the drawn LO lines off the held
+nodes, so no charge builds up on C2 from the LO (about 0.1 mV over 100 cycles at tt, against 2.6 mV
+before the shields). The trim bench holds its codes at 16 through the operating point. With no
+mismatch the outputs then sit -0.86, -0.53 and -1.63 mV from VREF before a trim at tt, ss and ff,
+mostly the buffer's own systematic offset (doc/failures.md). Over the 40 samples at ss the offsets
+before the trim average -0.92 and -1.07 mV with sigmas of 5.67 and 5.88 mV, one of the 80 searches
+ends at a rail (sample 38), and the worst output after the trim is 1.20 mV (sample 6). 34 of the 40
+samples still move by more than 0.05 mV over the 10 cycles before the trim, up to 0.20 mV. The
+settling count fell from 80, 71 and 76 cycles to 65, 68 and 69 with the shields. The trim bench runs
+at reltol 1e-4 because its decisions moved with the solver's tolerances.
 
 The noise estimate adds the photodiode's shot noise, the sampler's folding and kT/C to .noise runs
 of the photoreceptor and the OTA on their loads, because .noise finds no operating point with the
@@ -105,37 +102,36 @@ settled after 130 ms.
 
 ## CPU time
 
-`.ci/run` prints its CPU and wall time last. On a clean clone of this tree (7f10252) it printed
-"CI time: 267.8 CPU minutes (15940 s user, 131 s system), 38.1 wall minutes on 8 cores", with the
-channel's configuration on 7 cores and the core's on one. A second clean-clone run, of ec3c1ba
-(documents and test-case names changed since), printed 255.2 CPU minutes and 36.4 wall minutes with
-the same figures. That is over the 180 CPU minutes that keep
-a 2-core CI machine under its 120-minute stop, and over the 30 wall minutes aimed at on 8 cores. The
-shares below are the run times of each bench's runs in that CI run, one ngspice thread each with no
-more runs than cores, so they are close to CPU minutes.
+`.ci/run` prints its CPU and wall time last. On a clean clone of 8501027 it printed "CI time: 174.9
+CPU minutes (10395 s user, 97 s system), 26.3 wall minutes on 8 cores", with the channel's
+configuration on 7 cores and the core's on one. That is within the 180 CPU minutes that keep a
+2-core CI machine under its 120-minute stop, but not within the 150 aimed at, and the same tree has
+printed up to a sixth more on this shared machine when it was busy (doc/failures.md). The shares
+below are the run times of each bench's runs in that CI run, one ngspice thread each with no more
+runs than cores, so they are close to CPU minutes.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 40 samples at ss, 40 LO cycles and the trim each | 135.5 (203 s a sample) |
-| magnitude | tt, ss, ff | 39.8 |
-| amp_loop | tt, ss, ff | 27.5 |
-| model | tt, ss, ff, each with a channel run of 401 LO cycles | 23.0 |
-| settling | tt, ss, ff | 12.1 |
-| core (demod_core.toml), and its DRC | tt, ss, ff | 11.1, and 4.3 |
-| comparator | 40 samples at tt | 9.4 |
-| trim_flow, phase_sweep | once on two cores, and tt, ss, ff | 5.8 of run time, and 4.7 |
-| offset_dac | 20 samples at ss | 2.3 |
+| trim | 40 samples at ss, 40 LO cycles and the trim each | 71.7 (108 s a sample) |
+| amp_loop | tt, ss, ff | 26.8 |
+| magnitude | tt, ss, ff, two runs of 309 LO cycles each | 24.2 |
+| model | tt, ss, ff, each with a channel run of 241 LO cycles | 14.9 |
+| core (demod_core.toml) | tt, ss, ff | 9.5 |
+| comparator | 40 samples at tt | 9.5 |
+| settling | tt, ss, ff | 8.7 |
+| phase_sweep | tt, ss, ff | 3.5 |
+| offset_dac | 20 samples at ss | 2.5 |
+| trim_flow | once | 2.0 of run time |
 | trim_logic, supply, buffer_loop, noise, ota, startup and the faults | | under 1 each |
 
-The same run of the settling bench at tt took 137 CPU s in an earlier timing, 197 s alone and 246 s
-later on the same day, while one to eight copies run at once read within 10% of each other, so these
-minutes move with the load of this shared machine rather than with our own parallel runs
-(doc/failures.md). The trim's
-reltol of 1e-4 is the largest single cost. Running the LO cycles before the trim at the default
-tolerances cut a sample from 187 to 110 CPU s but moved the offsets it starts from by up to 0.85 mV and two held
-codes by one LSB, and the signal-offset bench's tolerances made a sample take over 25 CPU minutes, so
-neither is used. The design failures met so far are in doc/failures.md, the review findings and their
-runs in doc/design_review.rst, and everything not yet met in signoff/pending.
+The rest is the builds, the core's extraction, DRC and LVS, and the flow's own tools. The trim fell
+from 135.5 minutes in the run of 7f10252 because ngspice had run its deck at trtol 1 for the
+a-devices of the co-simulated logic while every other deck runs at 7, and the deck now sets xtrtol
+to 7 with the same decisions and codes (doc/failures.md). The magnitude bench reads 154 cycles after
+the start and the flip instead of 204, and the model bench compares model and transistors 120 cycles
+after the start and the flip, each checked against its figures at tt, ss and ff. The design failures
+met so far are in doc/failures.md, the review findings and their runs in doc/design_review.rst, and
+everything not yet met in signoff/pending.
 
 ## Tools
 

@@ -503,6 +503,14 @@ Against the deck as it was, trtol 7 moved the offsets before and after the trim 
 mV and the drifts over the 10 cycles before the trim by at most 0.013 mV, against a tenth of the
 worst trimmed output's margin of 0.077 mV (1.23 mV against 2 mV).
 
+With xtrtol 7 in place and the codes held at 16 (below), the same two samples were run once more
+with the deck at ngspice's default reltol, to see whether trtol 1 had been what needed reltol 1e-4.
+It had not. The samples took 62 and 58 CPU s against about 110, but the offsets before the trim
+moved by 0.22 to 0.54 mV, and every search went astray: the held codes read 25 and 21, and 2 and 1,
+against 11 and 8, and 20 and 18 at reltol 1e-4, and the outputs ended 12.3 to 19.0 mV from VREF
+after the trim (copies of the run folders of `signoff sim signoff/pewphasepixel.toml trim --corner
+ss --samples 2 -j 2`, with `.options klu` alone). The deck keeps reltol 1e-4.
+
 ## Trim bench started from code 0
 After the LO shields took the build-up through C2 away, the nominal trim bench at tt still drifted
 by -0.18 mV over the 10 cycles before the trim, while a copy of the same deck with fixed codes in
