@@ -266,8 +266,8 @@ With the core's extraction in every channel bench, `.ci/run` on a clean clone to
 cores, against 26.0 minutes with the schematic core, and about 280 CPU minutes, over the 200 that keep a
 2-core machine under CI's 120-minute stop (design review R9). The extraction's coupling capacitors make
 each channel run about 1.5 times slower, and the 40 trim samples at ss and the three magnitude runs
-dominate. Not fixed yet. The plan's order is to let the magnitude bench carry the settling run's
-phases and to start the trim bench nearer its settled point, before anything is cut.
+dominate. Fixed by the speed changes below, most of all the trim deck's trtol (Trim deck stepped at
+trtol 1): the clean-clone run of 8501027 printed 174.9 CPU minutes and 26.3 wall minutes.
 
 ## Trim decisions moved with the solver's tolerances
 The trim bench ran the comparator at ngspice's default tolerances, while the comparator's own bench
@@ -418,9 +418,8 @@ Two more attempts at the trim, which costs most, were tried and dropped:
   minutes, against about 3 at reltol 1e-4 alone, so they were stopped.
 
 The trim now starts after 40 LO cycles instead of 60, since the samplers' own charge no longer
-builds up on C2 (Samplers' charge built up on C2 above). Not fixed: the sign-off with the model,
-logic and flow benches is still over 180 CPU minutes; the README has the figure of the last
-clean-clone run.
+builds up on C2 (Samplers' charge built up on C2 above). With the model, logic and flow benches the
+sign-off was still over 180 CPU minutes until the trim deck's trtol was found (below).
 
 The model bench read its transistor channel 200 cycles after the start and after a flip, 401 LO
 cycles that took about 330 to 350 of its 385 to 406 CPU s a corner. The channel run now flips at
