@@ -100,18 +100,18 @@ needed after every power-up.
 
 The figures below are those of the project's results table in the README. They come from the whole
 sign-off run (`signoff run signoff/pewphasepixel.toml`) that the CI script made on a clean clone of
-the tree at 7f10252, labelled "CI" below. The Netlist column says where each figure comes from. "Core extracted"
+the tree at 8501027, labelled "CI" below. The Netlist column says where each figure comes from. "Core extracted"
 means the channel with the drawn core's extraction and the other blocks as schematics, and
 "schematic" means schematics only. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 passives) and ff (1.98 V, 70 C, low passives).
 
 | Row | Limit | tt | ss | ff | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Magnitude at 20 nA, 1.5% depth (mV) | at least 30 | 51.26 | 46.33 | 57.78 | core extracted | CI | met |
-| Magnitude at 20 nA against 500 nA (dB) | within 3 | -1.46 | -1.95 | -1.67 | core extracted | CI | met |
-| Settling of I to 5% (LO cycles) | 60 to 130 | 80 | 71 | 76 | core extracted | CI | met |
+| Magnitude at 20 nA, 1.5% depth (mV) | at least 30 | 49.76 | 45.68 | 57.24 | core extracted | CI | met |
+| Magnitude at 20 nA against 500 nA (dB) | within 3 | -1.82 | -1.96 | -1.54 | core extracted | CI | met |
+| Settling of I to 5% (LO cycles) | 60 to 130 | 65 | 68 | 69 | core extracted | CI | met |
 | Trim yield, I and Q within 2 mV (40 samples at ss) | at least 0.95 | | 1 (40 of 40) | | core extracted | CI | met |
-| Offset before trim, sigma (40 samples at ss) | reported | | 5.66 mV | | core extracted | CI | measured |
+| Offset before trim, sigma (40 samples at ss) | reported | | 5.67 mV | | core extracted | CI | measured |
 | Held codes equal the rounded average (40 samples at ss) | 1 | | 1 in every sample | | core extracted | CI | met |
 | Comparator offset, sigma (40 samples) (mV) | at most 3 | 1.37 | | | schematic | CI | met |
 | OTA open-loop gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | CI | met |
@@ -120,20 +120,22 @@ passives) and ff (1.98 V, 70 C, low passives).
 | Bias start-up (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | CI | met |
 | Supply current, trim idle (uA) | at most 30 | 11.47 | | | core extracted | CI | met |
 | Comparator output after power-up reset (V) | -0.1 to 0.1 | 2.1e-9 | 5.1e-10 | 3.3e-8 | core extracted | CI | met |
-| Model magnitude against the transistors at 20 nA (%) | at most 10 | 0.12 | 1.40 | 3.10 | model, core extracted | CI | met |
-| Model magnitude ripple over a full LO phase sweep (dB) | at most 0.5 (stretch) | 0.0035 | 0.0137 | 0.0123 | model | CI | met |
-| Model phase error over a full LO phase sweep (deg) | at most 3 (stretch) | 0.011 | 0.046 | 0.041 | model | CI | met |
+| Model magnitude against the transistors at 20 nA (%) | at most 10 | 2.29 | 1.82 | 2.83 | model, core extracted | CI | met |
+| Model magnitude ripple over a full LO phase sweep (dB) | at most 0.5 (stretch) | 0.0046 | 0.0247 | 0.0032 | model | CI | met |
+| Model phase error over a full LO phase sweep (deg) | at most 3 (stretch) | 0.015 | 0.082 | 0.011 | model | CI | met |
 | Input-referred depth noise at 20 nA in 80 Hz (%) | at most 0.05 (stretch) | 0.0291 | 0.0301 | 0.0294 | schematic front end | CI | met, an estimate from .noise |
-| Signal offset, modulation against DC light only (mV) | at most 3 | 2.23 | 1.45 | 5.02 | core extracted (as load) | CI | missed at ff |
+| Signal offset, modulation against DC light only (mV) | at most 3 | 1.61 | 2.32 | 4.66 | core extracted (as load) | CI | missed at ff |
 | High-pass corner of the amplifier (Hz) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | CI | met |
 | Offset DAC monotonic (20 samples at ss) | 1 | | 1 in every sample | | schematic | CI | met |
 | Trim logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | CI | met |
 | Trim logic routing violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 | 0, 793.27 ns, 0.218 ns | | | routed on sky130hd | CI | met |
 
 A start-up of 0 us at ff means that the bias current was within 5% of its final value before VDD
-reached 90%. Before the trim the nominal outputs sit +1.51, +1.32 and +1.13 mV from VREF at tt, ss and
-ff (trim bench with no mismatch, trim after 60 LO cycles). Over the 40 samples at ss one of the 80
-searches ends at a rail and the worst output after the trim is 1.23 mV. The signal offset is the
+reached 90%. Before the trim the nominal outputs sit -0.86, -0.53 and -1.63 mV from VREF at tt, ss
+and ff, mostly the buffer's own offset (trim bench with no mismatch, trim after 40 LO cycles,
+`signoff sim signoff/pewphasepixel.toml trim --corner tt,ss,ff --samples 0 -j 3`). Over the 40
+samples at ss in the CI run one of the 80 searches ends at a rail and the worst output after the
+trim is 1.20 mV. The signal offset is the
 amplifier's DC shift when the modulation is on, which the DC-light trim cannot remove, and at ff it is
 still open (doc/failures.md).
 
@@ -144,14 +146,14 @@ and C1/C2 share of the drawn core from a run with a sine at vamp. The phase swee
 alone over 24 phases of the modulation.
 
 The drawn core's own configuration (`signoff run signoff/demod_core.toml`) is DRC and LVS clean. On
-its extraction the sampling gain of I is 0.976, 0.976 and 0.973 (at least 0.9) and its settling 73,
-75 and 70 cycles at tt, ss and ff.
+its extraction the sampling gain of I is 0.976, 0.976 and 0.974 and of Q 0.976, 0.978 and 0.974 (at
+least 0.9), and its settling 73, 75 and 72 cycles at tt, ss and ff, in the same CI run.
 
 ## Plots
 
 The plots are made by `python3 scripts/plots.py RUN_FOLDER --run "..."` from a sign-off run folder
 (its spec/values.csv and the benches' logs). Those below come from the clean-clone CI run of
-7f10252, which made the figures of the table, and each plot's title names its run and netlist.
+8501027, which made the figures of the table, and each plot's title names its run and netlist.
 
 ![Magnitude at 20 and 500 nA at each corner](datasheet_magnitude.png)
 
