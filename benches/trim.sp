@@ -11,13 +11,13 @@ trim: SAR offset trim of I and Q by trim_sar in d_cosim, DC light, LO running
 ipd PD 0 dc {idc}
 
 * trim timing: the LO starts at 6 us, the trim after 40 cycles, readings 0.5 us before PHI1I rises
-* The samplers' own charge no longer builds up on C2, but the drawn core's LO wiring still adds
-* about 2.3 mV through C2 at tt. At cycle 40 about 0.5 mV of it is still to come, against 0.6 mV
-* at cycle 60 before the LO complements were taken late; both drifts are printed.
-* The run starts from the DC operating point, where the amplifier and every pA node of the
-* feedback element already sit where they settle, so it stands in for a user who waits the
-* datasheet's time after power-up or a light change. Those waits come from the power-up and
-* light-step runs of make crossings, which this bench does not repeat.
+* Nothing builds up on C2 from the LO any more, but the amplifier's DC output still settles to the
+* LO's kicks over its high-pass time constant from the operating point, where the LO is held, so
+* both outputs' drifts over the 10 cycles before the trim are printed.
+* The run starts from the DC operating point, where every pA node of the feedback element already
+* sits close to where it settles, so it stands in for a user who waits the datasheet's time after
+* power-up or a light change. Those waits come from the power-up and light-step runs of make
+* crossings, which this bench does not repeat.
 .param cycles_before=40
 .param tstart={6u + cycles_before*period + 1u}
 .param tclock={tstart - 5u}
