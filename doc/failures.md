@@ -510,11 +510,11 @@ against 11 and 8, and 20 and 18 at reltol 1e-4, and the outputs ended 12.3 to 19
 after the trim (copies of the run folders of `signoff sim signoff/pewphasepixel.toml trim --corner
 ss --samples 2 -j 2`, with `.options klu` alone). The deck keeps reltol 1e-4.
 
-Two general levers were tried on ten LO cycles of the trim deck's channel at ss with fixed codes (a
-copy of a run folder, `ngspice -b`) and dropped. A maximum step of 2 us instead of 1 us at the
-default reltol cut the accepted steps from 2736 to 2296 but not the analysis time (9.1 against 8.9
-s), because the steps at the LO edges dominate. Device bypass (`bypass=1`) cut the load time by a
-third but left OUTI at 1.31 V instead of 0.60 V after ten cycles.
+Two general levers were tried on ten LO cycles of the trim deck's channel with fixed codes (copies
+of run folders, `ngspice -b`) and dropped. A maximum step of 2 us instead of 1 us at the default
+reltol (tt, no mismatch) cut the accepted steps from 2736 to 2296 but not the analysis time (9.1 against 8.9
+s), because the steps at the LO edges dominate. Device bypass (`bypass=1`, ss, sample 1) cut the load time by
+a third but left OUTI at 1.31 V instead of 0.60 V after ten cycles.
 
 ## Trim bench started from code 0
 After the LO shields took the build-up through C2 away, the nominal trim bench at tt still drifted
