@@ -168,7 +168,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - amp_loop's signal offset moves by several mV with the step and tolerances alone, because the defaults sit above the element's pA and fF scale.
      - high
      - Tolerances below that scale, chosen so that halving the step moves the figure by at most 0.3 mV.
-     - Open (signal_offset pending, 1.61, 2.32 and 4.66 mV at tt, ss and ff in the clean-clone run of 8501027). The trim bench showed the same effect: the offsets before the trim moved by up to 0.9 mV between the default tolerances and the comparator's, and at the default tolerances a whole trim sample ended 12 to 19 mV off (doc/failures.md).
+     - Open (signal_offset pending, 1.61, 2.32 and 4.66 mV at tt, ss and ff in the clean-clone run of 8501027). The trim bench showed the same effect: the offsets before the trim moved by up to 0.9 mV between the default tolerances and the comparator's, and at the default tolerances a whole trim sample ended 12 to 19 mV off (doc/failures.md). A first step and tolerance study of the 500 nA case at ff (copies of that run's ff folder) read -4.66 and -4.04 mV at the defaults with 1 and 0.5 us steps, -3.67 and -3.91 mV at reltol 1e-4, and -4.10 and -3.57 mV with abstol 1e-14 and chgtol 1e-17 as well, while the proposed set aborted on the open-loop fixture that the transients still carry; no setting is converged yet, and all miss 3 mV (doc/failures.md).
    * - R31
      - The failure note blamed the coupling between the C2 nodes of I and Q, which cannot draw a kick from vamp.
      - medium

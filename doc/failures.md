@@ -544,3 +544,24 @@ Not fixed yet. In copies of the tree, a driver with the mirror's density (W 5 um
 read +0.17, +0.20 and +0.13 mV with 61.0, 65.1 and 55.5 degrees, against 72.0, 74.8 and 68.3
 degrees now (same command on each copy). The driver is drawn inside the core, so the change comes
 with the core's layout and the buffer's compensation re-set for margin at ff.
+
+## Signal offset at ff against the step and the tolerances
+The signal-offset figure is not converged (design review R30). Copies of amp_loop's ff run folder from
+the clean-clone CI run of 8501027 were run with `ngspice -b`, keeping the operating point, the ac part
+and the two 500 nA transients (the worst case at ff) and changing only the tolerances and the
+maximum step of those transients, eight runs at once:
+
+| Tolerances | 1 us step (mV, CPU s) | 0.5 us step (mV, CPU s) | Change |
+|---|---|---|---|
+| ngspice's defaults (the bench as it is) | -4.658, 327 | -4.039, 394 | 0.62 mV |
+| reltol 1e-4 | -3.669, 552 | -3.907, 594 | 0.24 mV, but the 1 us run still moved 0.34 mV over its last 10 cycles |
+| reltol 1e-4, abstol 1e-14, chgtol 1e-17 | -4.099, 1232 | -3.569, 1316 | 0.53 mV |
+| reltol 1e-4, abstol 1e-16, chgtol 1e-20, vntol 1e-7 | aborted | aborted | |
+
+No setting yet halves the step with less than 0.3 mV of change while settled, and every one that ran
+reads 3.6 to 4.7 mV at ff, over the 3 mV row. The tightest set stopped with "Timestep too small" at
+0.75 ms on the branch of vinject, the ac injection source of the open-loop fixture. That fixture (a
+second OTA, two feedback networks and a 1e9 H break inductor) stays in the deck through every
+transient, where it costs CPU and now blocks the tightest tolerances. Not fixed: the transients need
+a deck of their own without it before the tolerances are chosen, and at about 20 CPU minutes for the
+500 nA pair at ff alone, the middle set would not fit the sign-off's budget at three corners.
