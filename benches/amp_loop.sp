@@ -22,12 +22,16 @@ istray xdut.xnetwork.xpseudo.well 0 dc 0
 * open loop, broken at the OTA output
 * the photoreceptor's 3.5 MOhm and 1 pF drive the input, which is the highest feedback factor;
 * a second feedback network stands in for the load that Cf puts on the OTA output
+* The dummy gets an input of its own: sharing IN_OPEN would close a second loop from OTA_OUT
+* through its Cf and the network's Cin to VIRTUAL, past the break.
 vin_open open_source 0 dc 0.9
 rin_open IN_OPEN open_source 3.5meg
 cin_open IN_OPEN 0 1p
+rin_dummy IN_DUMMY open_source 3.5meg
+cin_dummy IN_DUMMY 0 1p
 xota VDD 0 VREF virtual OTA_OUT VBN VBP VCN VCP ota_fc
 xnetwork VDD 0 IN_OPEN virtual FEEDBACK VREF VBP VPR amp_feedback
-xdummy VDD 0 IN_OPEN dummy_virtual OTA_OUT VREF VBP VPR amp_feedback
+xdummy VDD 0 IN_DUMMY dummy_virtual OTA_OUT VREF VBP VPR amp_feedback
 cload_open OTA_OUT 0 50f
 lbreak OTA_OUT FEEDBACK 1e9
 cinject FEEDBACK inject 1
