@@ -1,4 +1,4 @@
-noise: input-referred depth noise at 20 nA in the demodulator's 80 Hz band, an estimate from .noise
+noise: input-referred depth noise at 20 nA in the demodulator's 80 Hz band, a lower bound from .noise
 * ngspice finds no operating point for .noise on any circuit that holds the feedback element
 * (its pA nodes): the noise analysis falls back to a transient start that leaves the amplifier
 * at a rail, while .op and .ac on the same circuit converge. So the front end is taken apart
@@ -92,6 +92,8 @@ let amplifier = 100*$ota_density*otagain*sqrt(bandwidth)/gain
 * The sampler folds the whole band of vamp into the demodulator's band: each sample carries
 * the total variance, which the C1/C2 recursion passes with a weight of a/(2 - a), that is twice
 * the noise bandwidth over the sampling rate.
+* That weight holds for white samples only, and the OTA is integrated from 100 Hz, so its 1/f
+* noise near the high-pass corner, inside the band, is left out and the total is a lower bound.
 let fold = 2*bandwidth/fsample
 let photoreceptor_sampled = 100*$pr_total*sqrt(fold)/gain
 let amplifier_sampled = 100*$ota_total*otagain*sqrt(fold)/gain

@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any circuit existed, by reviewers wh
 requirements and the plan (R1 to R9). The first landed channel was then read as a design review,
 together with a second reading of the plan (R10 to R18), a fresh reading of the revised plan (R19 to
 R22) and a reading of the rewritten feedback-element requirements (R23 to R27), and the drawn core and the trim
-were read again (R28 to R37). Each finding below
+were read again (R28 to R37), and the documents and the amplifier's loop bench were checked against
+new runs (D1). Each finding below
 has its failing case, its severity, the fix in the design and the test or run that covers it, with
 its figure or the reason it is still open. Figures name the bench and corner that made them
 (``signoff sim signoff/pewphasepixel.toml BENCH --corner C``, schematic) unless stated otherwise.
@@ -204,3 +205,8 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - high
      - Find whether the element's pA nodes, a light-level dependence or a numerical charge error sets it, and mend it at its source.
      - Open. The recovery runs of make crossings now print each output's shift from its level before a light step and its drift before the step. With DC light on the extracted core, light steps at ss of 5% both ways and of 2 and 25 times shifted OUTI and OUTQ by at most 0.15 mV against 0.5 mV, from starts that moved at most 0.02 mV. At ff with high passives the outputs were still drifting when each run ended, so the shifts there (up to 0.46 mV) cannot be judged, and the failing case, a step with the modulation running, is not yet run (doc/crossings.md, pending crossings).
+   * - D1
+     - amp_loop read the margin through a second loop, the dummy network sharing IN_OPEN; the documents called a lower-bound noise estimate met and omitted the trim's temperature.
+     - medium
+     - Dummy's own input; documents restated.
+     - amplifier_phase_margin 83.5 deg at tt (amp_loop); depth_noise pending.

@@ -64,7 +64,7 @@ clean clone of 8501027 (its spec/table.md, spec/values.csv and the benches' logs
 | model_agreement (%, model against transistors at 20 nA) | at most 10 | 2.29 | 1.82 | 2.83 | model, and core extracted | met |
 | model_phase_sweep_magnitude (dB, stretch) | at most 0.5 | 0.0046 | 0.0247 | 0.0032 | model | met |
 | model_phase_sweep_phase (deg, stretch) | at most 3 | 0.015 | 0.082 | 0.011 | model | met |
-| depth_noise (stretch, estimate from .noise) | at most 0.05% | 0.0291 | 0.0301 | 0.0294 | schematic front end | met |
+| depth_noise (stretch, lower bound from .noise) | at most 0.05% | 0.0291 | 0.0301 | 0.0294 | schematic front end | not shown met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | trim_sar in Icarus | met |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 793.27 ns, 0.218 ns | | | trim_sar routed on sky130hd | met |
 | signal_offset (mV, project row) | at most 3 | 1.61 | 2.32 | 4.66 | core extracted (as load) | missed at ff, pending |
@@ -94,7 +94,10 @@ at reltol 1e-4 because its decisions moved with the solver's tolerances.
 
 The noise estimate adds the photodiode's shot noise, the sampler's folding and kT/C to .noise runs
 of the photoreceptor and the OTA on their loads, because .noise finds no operating point with the
-feedback element in the circuit. Outside CI, `make crossings` runs each block's bench at five
+feedback element in the circuit. Its figure is a lower bound, because the estimate weights the folded
+noise as white and leaves out the amplifier's low-frequency noise inside the demodulator's band. The
+OTA's 1/f noise at vamp peaks near the high-pass corner, and the sampler passes that part nearly
+whole, so the stretch row is not shown met. Outside CI, `make crossings` runs each block's bench at five
 crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, extracted
 core): at ss every recovery met the 100 ms bound, the slowest 53.4 ms after power-up, and every light
 step shifted the outputs by 0.15 mV or less, but at ff with high passives the light-step runs had not

@@ -96,6 +96,12 @@ TRIM_START may return low once the trim has started. TRIM_CLK must run until TRI
 stop after that. The codes hold as long as VDD stays up and TRIM_RST_N stays high, so a new trim is
 needed after every power-up.
 
+A trim holds at the die temperature at which it was made. The untrimmed offset grows as the die
+warms, so codes trimmed at 0 C do not hold at 70 C, and at 70 C on slow transistors some dies have
+offsets beyond the DAC's range, which a trim cannot bring within 2 mV. Trim once the die has reached
+its working temperature, and again when that temperature changes. The trim yield in Results is
+measured at ss, 1.62 V and 0 C only.
+
 ## Results
 
 The figures below are those of the project's results table in the README. They come from the whole
@@ -123,7 +129,7 @@ passives) and ff (1.98 V, 70 C, low passives).
 | Model magnitude against the transistors at 20 nA (%) | at most 10 | 2.29 | 1.82 | 2.83 | model, core extracted | CI | met |
 | Model magnitude ripple over a full LO phase sweep (dB) | at most 0.5 (stretch) | 0.0046 | 0.0247 | 0.0032 | model | CI | met |
 | Model phase error over a full LO phase sweep (deg) | at most 3 (stretch) | 0.015 | 0.082 | 0.011 | model | CI | met |
-| Input-referred depth noise at 20 nA in 80 Hz (%) | at most 0.05 (stretch) | 0.0291 | 0.0301 | 0.0294 | schematic front end | CI | met, an estimate from .noise |
+| Input-referred depth noise at 20 nA in 80 Hz (%) | at most 0.05 (stretch) | 0.0291 | 0.0301 | 0.0294 | schematic front end | CI | not shown met, a lower bound from .noise |
 | Signal offset, modulation against DC light only (mV) | at most 3 | 1.61 | 2.32 | 4.66 | core extracted (as load) | CI | missed at ff |
 | High-pass corner of the amplifier (Hz) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | CI | met |
 | Offset DAC monotonic (20 samples at ss) | 1 | | 1 in every sample | | schematic | CI | met |
@@ -137,7 +143,9 @@ and ff, mostly the buffer's own offset (trim bench with no mismatch, trim after 
 samples at ss in the CI run one of the 80 searches ends at a rail and the worst output after the
 trim is 1.20 mV. The signal offset is the
 amplifier's DC shift when the modulation is on, which the DC-light trim cannot remove, and at ff it is
-still open (doc/failures.md).
+still open (doc/failures.md). The depth noise is a lower bound, because the estimate weights the
+folded noise as white and leaves out the amplifier's low-frequency noise inside the demodulator's
+band, so that stretch row is not shown met.
 
 The model figures compare a SystemVerilog real-number model (model/) with the transistor channel at
 20 nA at the same corner. The model takes its parameters from short block runs at that corner: the

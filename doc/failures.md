@@ -565,3 +565,31 @@ second OTA, two feedback networks and a 1e9 H break inductor) stays in the deck 
 transient, where it costs CPU and now blocks the tightest tolerances. Not fixed: the transients need
 a deck of their own without it before the tolerances are chosen, and at about 20 CPU minutes for the
 500 nA pair at ff alone, the middle set would not fit the sign-off's budget at three corners.
+
+## Amplifier phase margin read through a second loop
+amp_loop's open-loop part loaded OTA_OUT with a dummy feedback network whose input shared IN_OPEN
+with the loop's own network. OTA_OUT then reached VIRTUAL through the dummy's Cf, IN_OPEN and the
+network's Cin, a second feedback path past the break inductor of about the same strength as the one
+measured, and the margin read 105.9, 107.5 and 101.8 degrees at tt, ss and ff (clean-clone CI run of
+8501027). The dummy now has an input of its own, with its own 3.5 MOhm and 1 pF, and the margin reads
+83.5 degrees at tt (`signoff sim signoff/pewphasepixel.toml amp_loop --corner tt`), against the
+limit of 50.
+
+## Depth-noise estimate weighted as white
+The noise bench multiplies each part's total variance by twice the noise bandwidth over the sampling
+rate, which is the C1/C2 recursion's weight for white samples only, and it integrates the OTA from
+100 Hz up to the closed loop's corner. The amplifier's 1/f noise at vamp peaks near its high-pass
+corner, inside the demodulator's band, and the sampler passes that part nearly whole, so the
+estimate leaves it out. Its figures are a lower bound, and the stretch row depth_noise is not shown
+met. Not fixed: a figure that holds needs vamp's noise spectrum folded through the recursion's own
+response, with the amplifier's low-frequency part included. The row stands in signoff/pending.
+
+## A trim made cold does not hold hot
+The trim row binds at ss, 1.62 V and 0 C, and every mismatch run of the trim and offset_dac benches
+is at ss, so the benches cannot show how the untrimmed offset moves with temperature. amp_loop reads
+the DC shift from a stray current in the feedback element's well on the nominal circuit only. The
+untrimmed offset grows as the die warms, so codes trimmed at 0 C do not hold at 70 C, and at 70 C on
+slow transistors some dies lie beyond the DAC's reach. The likely cause, not yet tested here, is pA
+currents at 70 C (the element's junction leakage and the mismatch of the element, its well follower
+and its replica) flowing through the element's hundreds of gigaohms. Not fixed in the circuit. The
+datasheet says that a trim holds at the die temperature at which it was made.
