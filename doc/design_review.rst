@@ -159,7 +159,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The sign-off cost at least 4 CPU hours, which a 2-core CI machine cannot finish within 120 minutes.
      - high
      - KLU in every transient deck but noise, settling read at cycle 200, magnitude at 154 cycles, core runs of 170 cycles, a 20 ns step and 10 halvings in the comparator search, the trim clock gated to the trim and its deck at trtol 7, the model's channel run of 241 cycles; the configurations share the cores without oversubscribing them, and .ci/run prints its CPU and wall minutes.
-     - .ci/run on a clean clone of 8501027, with the model, logic and flow benches in, printed 174.9 CPU minutes and 26.3 wall minutes on 8 cores, within 180 but not within the 150 aimed at (README, CPU time, with each bench's share). Earlier runs printed 267.8 (7f10252), 255.2 and 228.3 minutes. The cut came from the trim deck, which ngspice had run at trtol 1 because it holds a-devices (135.5 to 71.7 minutes for the 40 samples, decisions and codes unchanged on two samples at ss), from the magnitude bench read 154 cycles after the start and the flip, and from the model bench's channel run of 241 cycles read at the model's own instants; each check is in doc/failures.md. The figure moves with the load of this shared machine by up to a sixth.
+     - .ci/run on a clean clone of 8501027, with the model, logic and flow benches in, printed 174.9 CPU minutes and 26.3 wall minutes on 8 cores, within 180 but not within the 150 aimed at (README, CPU time, with each bench's share). Earlier runs printed 267.8 (7f10252), 255.2 and 228.3 minutes. The cut came from the trim deck, which ngspice had run at trtol 1 because it holds a-devices (135.5 to 71.7 minutes for the 40 samples, decisions and codes unchanged on two samples at ss), from the magnitude bench read 154 cycles after the start and the flip, and from the model bench's channel run of 241 cycles read at the model's own instants; each check is in doc/failures.md. The figure moves with the load of this shared machine: the clean-clone run of e9abed6 printed 209.3 CPU minutes and 30.5 wall minutes, with unchanged benches up to 27% slower, so the item is pending again (ci_cpu_time).
    * - R29
      - The trim's reach is centred 6 mV from the offsets it trims, their spread is twice the budget, and the systematic part still builds up through C2 when the trim starts.
      - high
@@ -169,7 +169,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - amp_loop's signal offset moves by several mV with the step and tolerances alone, because the defaults sit above the element's pA and fF scale.
      - high
      - Tolerances below that scale, chosen so that halving the step moves the figure by at most 0.3 mV.
-     - Open (signal_offset pending, 1.61, 2.32 and 4.66 mV at tt, ss and ff in the clean-clone run of 8501027). The trim bench showed the same effect: the offsets before the trim moved by up to 0.9 mV between the default tolerances and the comparator's, and at the default tolerances a whole trim sample ended 12 to 19 mV off (doc/failures.md). A first step and tolerance study of the 500 nA case at ff (copies of that run's ff folder) read -4.66 and -4.04 mV at the defaults with 1 and 0.5 us steps, -3.67 and -3.91 mV at reltol 1e-4, and -4.10 and -3.57 mV with abstol 1e-14 and chgtol 1e-17 as well, while the proposed set aborted on the open-loop fixture that the transients still carry; no setting is converged yet, and all miss 3 mV (doc/failures.md).
+     - Open (signal_offset pending, 1.60, 1.73 and 4.83 mV at tt, ss and ff in the clean-clone run of e9abed6, against 1.61, 2.32 and 4.66 in that of 8501027, when only the open-loop fixture's dummy input changed in the deck). The trim bench showed the same effect: the offsets before the trim moved by up to 0.9 mV between the default tolerances and the comparator's, and at the default tolerances a whole trim sample ended 12 to 19 mV off (doc/failures.md). A first step and tolerance study of the 500 nA case at ff (copies of that run's ff folder) read -4.66 and -4.04 mV at the defaults with 1 and 0.5 us steps, -3.67 and -3.91 mV at reltol 1e-4, and -4.10 and -3.57 mV with abstol 1e-14 and chgtol 1e-17 as well, while the proposed set aborted on the open-loop fixture that the transients still carry; no setting is converged yet, and all miss 3 mV (doc/failures.md).
    * - R31
      - The failure note blamed the coupling between the C2 nodes of I and Q, which cannot draw a kick from vamp.
      - medium
@@ -206,7 +206,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - Find whether the element's pA nodes, a light-level dependence or a numerical charge error sets it, and mend it at its source.
      - Open. The recovery runs of make crossings now print each output's shift from its level before a light step and its drift before the step. With DC light on the extracted core, light steps at ss of 5% both ways and of 2 and 25 times shifted OUTI and OUTQ by at most 0.15 mV against 0.5 mV, from starts that moved at most 0.02 mV. At ff with high passives the outputs were still drifting when each run ended, so the shifts there (up to 0.46 mV) cannot be judged, and the failing case, a step with the modulation running, is not yet run (doc/crossings.md, pending crossings).
    * - D1
-     - amp_loop read the margin through a second loop, the dummy network sharing IN_OPEN; the documents called a lower-bound noise estimate met and omitted the trim's temperature.
+     - amp_loop read the margin through a second loop, its dummy network sharing IN_OPEN; documents called a lower-bound noise estimate met and omitted the trim's temperature.
      - medium
      - Dummy's own input; documents restated.
-     - amplifier_phase_margin 83.5 deg at tt (amp_loop); depth_noise pending.
+     - amplifier_phase_margin 83.5, 82.6, 82.5 deg (CI, e9abed6); depth_noise pending.

@@ -44,7 +44,7 @@ channel bench simulates its extraction; the other blocks are schematics (xschem 
 levels, kit models). signoff's table labels the channel's rows "on the schematic", because not every
 block of the channel has a layout, while its notes list every cell that was simulated from a netlist
 and demod_core is not among them. The figures come from the whole sign-off that `.ci/run` made on a
-clean clone of 8501027 (its spec/table.md, spec/values.csv and the benches' logs).
+clean clone of e9abed6 (its spec/table.md, spec/values.csv and the benches' logs).
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ clean clone of 8501027 (its spec/table.md, spec/values.csv and the benches' logs
 | codes_match_i, codes_match_q (40 samples at ss, project rows) | 1 | | 1 in every sample | | core extracted | met |
 | comparator_offset (sigma, 40 samples) | at most 3 mV | 1.37 | | | schematic | met |
 | ota_gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | met |
-| amplifier_phase_margin (deg) | at least 50 | 105.9 | 107.5 | 101.8 | schematic | met |
+| amplifier_phase_margin (deg) | at least 50 | 83.5 | 82.6 | 82.5 | schematic | met |
 | buffer_phase_margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | schematic buffer | met |
 | bias_startup (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | met |
 | supply_current (uA, trim idle) | at most 30 | 11.47 | | | core extracted | met |
@@ -67,7 +67,7 @@ clean clone of 8501027 (its spec/table.md, spec/values.csv and the benches' logs
 | depth_noise (stretch, lower bound from .noise) | at most 0.05% | 0.0291 | 0.0301 | 0.0294 | schematic front end | not shown met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | trim_sar in Icarus | met |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 793.27 ns, 0.218 ns | | | trim_sar routed on sky130hd | met |
-| signal_offset (mV, project row) | at most 3 | 1.61 | 2.32 | 4.66 | core extracted (as load) | missed at ff, pending |
+| signal_offset (mV, project row) | at most 3 | 1.60 | 1.73 | 4.83 | core extracted (as load) | missed at ff, pending |
 | highpass_corner (Hz, project row) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | met |
 | dac_monotonic (20 samples at ss, project row) | 1 | | 1 in every sample | | schematic | met |
 
@@ -105,30 +105,34 @@ settled after 130 ms.
 
 ## CPU time
 
-`.ci/run` prints its CPU and wall time last. On a clean clone of 8501027 it printed "CI time: 174.9
-CPU minutes (10395 s user, 97 s system), 26.3 wall minutes on 8 cores", with the channel's
-configuration on 7 cores and the core's on one. That is within the 180 CPU minutes that keep a
-2-core CI machine under its 120-minute stop, but not within the 150 aimed at, and the same tree has
-printed up to a sixth more on this shared machine when it was busy (doc/failures.md). The shares
-below are the run times of each bench's runs in that CI run, one ngspice thread each with no more
-runs than cores, so they are close to CPU minutes.
+`.ci/run` prints its CPU and wall time last. On a clean clone of e9abed6 it printed "CI time: 209.3
+CPU minutes (12443 s user, 114 s system), 30.5 wall minutes on 8 cores", with the channel's
+configuration on 7 cores and the core's on one. That is over the 180 CPU minutes that keep a 2-core
+CI machine under its 120-minute stop, and over the 30 wall minutes aimed at, so it stands in
+signoff/pending. The clean clone of 8501027 had printed 174.9 CPU minutes and 26.3 wall minutes.
+Between the two trees only amp_loop's open-loop fixture changed. Run side by side at tt, one
+ngspice thread each, amp_loop took 569 s on the older tree and 587 s on the newer, while benches that
+the change does not touch took up to 27% longer in the later CI run (trim 90.9 against 71.7 minutes,
+magnitude 30.3 against 24.2), so most of the rise is the load of this shared machine
+(doc/failures.md). The shares below are the run times of each bench's runs in
+the CI run of e9abed6, one ngspice thread each, so they are close to CPU minutes.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 40 samples at ss, 40 LO cycles and the trim each | 71.7 (108 s a sample) |
-| amp_loop | tt, ss, ff | 26.8 |
-| magnitude | tt, ss, ff, two runs of 309 LO cycles each | 24.2 |
-| model | tt, ss, ff, each with a channel run of 241 LO cycles | 14.9 |
-| core (demod_core.toml) | tt, ss, ff | 9.5 |
-| comparator | 40 samples at tt | 9.5 |
-| settling | tt, ss, ff | 8.7 |
-| phase_sweep | tt, ss, ff | 3.5 |
-| offset_dac | 20 samples at ss | 2.5 |
-| trim_flow | once | 2.0 of run time |
+| trim | 40 samples at ss, 40 LO cycles and the trim each | 90.9 (136 s a sample) |
+| magnitude | tt, ss, ff, two runs of 309 LO cycles each | 30.3 |
+| amp_loop | tt, ss, ff | 29.2 |
+| core (demod_core.toml) | tt, ss, ff, with tt and ss run at once | 18.1 |
+| model | tt, ss, ff, each with a channel run of 241 LO cycles | 17.1 |
+| comparator | 40 samples at tt | 11.1 |
+| settling | tt, ss, ff | 10.2 |
+| phase_sweep | tt, ss, ff | 3.8 |
+| offset_dac | 20 samples at ss | 2.2 |
+| trim_flow | once | 1.8 of run time |
 | trim_logic, supply, buffer_loop, noise, ota, startup and the faults | | under 1 each |
 
 The rest is the builds, the core's extraction, DRC and LVS, and the flow's own tools. The trim fell
-from 135.5 minutes in the run of 7f10252 because ngspice had run its deck at trtol 1 for the
+from 135.5 minutes in the run of 7f10252 to 71.7 in that of 8501027 because ngspice had run its deck at trtol 1 for the
 a-devices of the co-simulated logic while every other deck runs at 7, and the deck now sets xtrtol
 to 7 with the same decisions and codes (doc/failures.md). The magnitude bench reads 154 cycles after
 the start and the flip instead of 204, and the model bench compares model and transistors 120 cycles

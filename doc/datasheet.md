@@ -106,7 +106,7 @@ measured at ss, 1.62 V and 0 C only.
 
 The figures below are those of the project's results table in the README. They come from the whole
 sign-off run (`signoff run signoff/pewphasepixel.toml`) that the CI script made on a clean clone of
-the tree at 8501027, labelled "CI" below. The Netlist column says where each figure comes from. "Core extracted"
+the tree at e9abed6, labelled "CI" below. The Netlist column says where each figure comes from. "Core extracted"
 means the channel with the drawn core's extraction and the other blocks as schematics, and
 "schematic" means schematics only. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 passives) and ff (1.98 V, 70 C, low passives).
@@ -121,7 +121,7 @@ passives) and ff (1.98 V, 70 C, low passives).
 | Held codes equal the rounded average (40 samples at ss) | 1 | | 1 in every sample | | core extracted | CI | met |
 | Comparator offset, sigma (40 samples) (mV) | at most 3 | 1.37 | | | schematic | CI | met |
 | OTA open-loop gain (dB) | at least 60 | 69.62 | 68.87 | 69.86 | schematic | CI | met |
-| Amplifier phase margin (deg) | at least 50 | 105.9 | 107.5 | 101.8 | schematic | CI | met |
+| Amplifier phase margin (deg) | at least 50 | 83.5 | 82.6 | 82.5 | schematic | CI | met |
 | Buffer phase margin (deg) | at least 50 | 72.0 | 74.8 | 68.3 | schematic buffer | CI | met |
 | Bias start-up (us) | at most 50 | 1.12 | 1.87 | 0 | schematic | CI | met |
 | Supply current, trim idle (uA) | at most 30 | 11.47 | | | core extracted | CI | met |
@@ -130,7 +130,7 @@ passives) and ff (1.98 V, 70 C, low passives).
 | Model magnitude ripple over a full LO phase sweep (dB) | at most 0.5 (stretch) | 0.0046 | 0.0247 | 0.0032 | model | CI | met |
 | Model phase error over a full LO phase sweep (deg) | at most 3 (stretch) | 0.015 | 0.082 | 0.011 | model | CI | met |
 | Input-referred depth noise at 20 nA in 80 Hz (%) | at most 0.05 (stretch) | 0.0291 | 0.0301 | 0.0294 | schematic front end | CI | not shown met, a lower bound from .noise |
-| Signal offset, modulation against DC light only (mV) | at most 3 | 1.61 | 2.32 | 4.66 | core extracted (as load) | CI | missed at ff |
+| Signal offset, modulation against DC light only (mV) | at most 3 | 1.60 | 1.73 | 4.83 | core extracted (as load) | CI | missed at ff |
 | High-pass corner of the amplifier (Hz) | 2 to 200 | 48.1 | 38.4 | 68.3 | schematic | CI | met |
 | Offset DAC monotonic (20 samples at ss) | 1 | | 1 in every sample | | schematic | CI | met |
 | Trim logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | CI | met |
@@ -161,7 +161,7 @@ least 0.9), and its settling 73, 75 and 72 cycles at tt, ss and ff, in the same 
 
 The plots are made by `python3 scripts/plots.py RUN_FOLDER --run "..."` from a sign-off run folder
 (its spec/values.csv and the benches' logs). Those below come from the clean-clone CI run of
-8501027, which made the figures of the table, and each plot's title names its run and netlist.
+e9abed6, which made the figures of the table, and each plot's title names its run and netlist.
 
 ![Magnitude at 20 and 500 nA at each corner](datasheet_magnitude.png)
 

@@ -572,8 +572,24 @@ with the loop's own network. OTA_OUT then reached VIRTUAL through the dummy's Cf
 network's Cin, a second feedback path past the break inductor of about the same strength as the one
 measured, and the margin read 105.9, 107.5 and 101.8 degrees at tt, ss and ff (clean-clone CI run of
 8501027). The dummy now has an input of its own, with its own 3.5 MOhm and 1 pF, and the margin reads
-83.5 degrees at tt (`signoff sim signoff/pewphasepixel.toml amp_loop --corner tt`), against the
-limit of 50.
+83.5, 82.6 and 82.5 degrees at tt, ss and ff (clean-clone CI run of e9abed6), against the limit of
+50. The older tree run beside the newer at tt read 105.89 and 83.53 degrees (`signoff sim
+signoff/pewphasepixel.toml amp_loop --corner tt` on each).
+
+The same change moved signal_offset from 1.61, 2.32 and 4.66 mV to 1.60, 1.73 and 4.83 mV at tt, ss
+and ff, although the fixture shares only the supply, VREF and the bias lines with the transient's
+channel. The transients carry the fixture, so its nodes most likely enter their step control, and
+the 0.6 mV move at ss is one more sign that the signal-offset figure is not converged (design review
+R30).
+
+## CI time over 180 CPU minutes again
+The clean-clone CI run of e9abed6 printed 209.3 CPU minutes and 30.5 wall minutes, against 174.9 and
+26.3 for 8501027, while only amp_loop's open-loop fixture changed. Run side by side at tt, amp_loop
+took 569 s on c460cd1 and 587 s on the newer tree. Benches the change does not touch took up to 27%
+longer in the later CI run (trim 90.9 against 71.7 minutes, magnitude 30.3 against 24.2), so most of
+the rise is the load of this shared machine. Not fixed: 174.9 left only 5 minutes of margin, so the
+sign-off needs more cut from its longest benches before 180 holds on a busy machine. The item stands
+in signoff/pending as ci_cpu_time.
 
 ## Depth-noise estimate weighted as white
 The noise bench multiplies each part's total variance by twice the noise bandwidth over the sampling
@@ -582,7 +598,8 @@ rate, which is the C1/C2 recursion's weight for white samples only, and it integ
 corner, inside the demodulator's band, and the sampler passes that part nearly whole, so the
 estimate leaves it out. Its figures are a lower bound, and the stretch row depth_noise is not shown
 met. Not fixed: a figure that holds needs vamp's noise spectrum folded through the recursion's own
-response, with the amplifier's low-frequency part included. The row stands in signoff/pending.
+response, with the amplifier's low-frequency part included. No run here has folded that spectrum yet,
+so the size of the part left out is not given. The row stands in signoff/pending.
 
 ## A trim made cold does not hold hot
 The trim row binds at ss, 1.62 V and 0 C, and every mismatch run of the trim and offset_dac benches
@@ -592,4 +609,5 @@ untrimmed offset grows as the die warms, so codes trimmed at 0 C do not hold at 
 slow transistors some dies lie beyond the DAC's reach. The likely cause, not yet tested here, is pA
 currents at 70 C (the element's junction leakage and the mismatch of the element, its well follower
 and its replica) flowing through the element's hundreds of gigaohms. Not fixed in the circuit. The
-datasheet says that a trim holds at the die temperature at which it was made.
+datasheet says that a trim holds at the die temperature at which it was made. No bench of the
+project measures the trim away from ss, 0 C yet.
