@@ -94,14 +94,14 @@ at reltol 1e-4 because its decisions moved with the solver's tolerances.
 
 The noise estimate adds the photodiode's shot noise, the sampler's folding and kT/C to .noise runs
 of the photoreceptor and the OTA on their loads, because .noise finds no operating point with the
-feedback element in the circuit. Its figure is a lower bound, because the estimate weights the folded
-noise as white and leaves out the amplifier's low-frequency noise inside the demodulator's band. The
-OTA's 1/f noise at vamp peaks near the high-pass corner, and the sampler passes that part nearly
-whole, so the stretch row is not shown met. Outside CI, `make crossings` runs each block's bench at five
-crossings of the ranges and the channel's power-up and light steps (doc/crossings.md, extracted
-core): at ss every recovery met the 100 ms bound, the slowest 53.4 ms after power-up, and every light
-step shifted the outputs by 0.15 mV or less, but at ff with high passives the light-step runs had not
-settled after 130 ms.
+feedback element in the circuit. Its figure is a lower bound, because the estimate weights the
+folded noise as white and leaves out the amplifier's low-frequency noise inside the demodulator's
+band. The OTA's 1/f noise at vamp peaks near the high-pass corner, and the sampler passes that part
+nearly whole, so the stretch row is not shown met. Outside CI, `make crossings` runs each block's
+bench at five crossings of the ranges and the channel's power-up and light steps (doc/crossings.md,
+extracted core): at ss every recovery met the 100 ms bound, the slowest 53.4 ms after power-up, and
+every light step shifted the outputs by 0.15 mV or less, but at ff with high passives the light-step
+runs had not settled after 130 ms.
 
 ## CPU time
 
@@ -109,13 +109,10 @@ settled after 130 ms.
 CPU minutes (12443 s user, 114 s system), 30.5 wall minutes on 8 cores", with the channel's
 configuration on 7 cores and the core's on one. That is over the 180 CPU minutes that keep a 2-core
 CI machine under its 120-minute stop, and over the 30 wall minutes aimed at, so it stands in
-signoff/pending. The clean clone of 8501027 had printed 174.9 CPU minutes and 26.3 wall minutes.
-Between the two trees only amp_loop's open-loop fixture changed. Run side by side at tt, one
-ngspice thread each, amp_loop took 569 s on the older tree and 587 s on the newer, while benches that
-the change does not touch took up to 27% longer in the later CI run (trim 90.9 against 71.7 minutes,
-magnitude 30.3 against 24.2), so most of the rise is the load of this shared machine
-(doc/failures.md). The shares below are the run times of each bench's runs in
-the CI run of e9abed6, one ngspice thread each, so they are close to CPU minutes.
+signoff/pending. The clean clone of 8501027 had printed 174.9 CPU minutes, and most of the rise is
+the load of this shared machine, since benches that did not change took up to 27% longer
+(doc/failures.md). The shares below are the run times of each bench's runs in the CI run of
+e9abed6, one ngspice thread each, so they are close to CPU minutes.
 
 | Bench | Runs | Minutes |
 |---|---|---|
@@ -132,13 +129,13 @@ the CI run of e9abed6, one ngspice thread each, so they are close to CPU minutes
 | trim_logic, supply, buffer_loop, noise, ota, startup and the faults | | under 1 each |
 
 The rest is the builds, the core's extraction, DRC and LVS, and the flow's own tools. The trim fell
-from 135.5 minutes in the run of 7f10252 to 71.7 in that of 8501027 because ngspice had run its deck at trtol 1 for the
-a-devices of the co-simulated logic while every other deck runs at 7, and the deck now sets xtrtol
-to 7 with the same decisions and codes (doc/failures.md). The magnitude bench reads 154 cycles after
-the start and the flip instead of 204, and the model bench compares model and transistors 120 cycles
-after the start and the flip, each checked against its figures at tt, ss and ff. The design failures
-met so far are in doc/failures.md, the review findings and their runs in doc/design_review.rst, and
-everything not yet met in signoff/pending.
+from 135.5 minutes in the run of 7f10252 to 71.7 in that of 8501027 because ngspice had run its deck
+at trtol 1 for the a-devices of the co-simulated logic while every other deck runs at 7, and the
+deck now sets xtrtol to 7 with the same decisions and codes (doc/failures.md). The magnitude bench
+reads 154 cycles after the start and the flip instead of 204, and the model bench compares model and
+transistors 120 cycles after the start and the flip, each checked against its figures at tt, ss and
+ff. The design failures met so far are in doc/failures.md, the review findings and their runs in
+doc/design_review.rst, and everything not yet met in signoff/pending.
 
 ## Tools
 

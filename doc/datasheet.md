@@ -143,9 +143,7 @@ and ff, mostly the buffer's own offset (trim bench with no mismatch, trim after 
 samples at ss in the CI run one of the 80 searches ends at a rail and the worst output after the
 trim is 1.20 mV. The signal offset is the
 amplifier's DC shift when the modulation is on, which the DC-light trim cannot remove, and at ff it is
-still open (doc/failures.md). The depth noise is a lower bound, because the estimate weights the
-folded noise as white and leaves out the amplifier's low-frequency noise inside the demodulator's
-band, so that stretch row is not shown met.
+still open (doc/failures.md).
 
 The model figures compare a SystemVerilog real-number model (model/) with the transistor channel at
 20 nA at the same corner. The model takes its parameters from short block runs at that corner: the
