@@ -159,7 +159,7 @@ its figure or the reason it is still open. Figures name the bench and corner tha
      - The sign-off cost at least 4 CPU hours, which a 2-core CI machine cannot finish within 120 minutes.
      - high
      - KLU in every transient deck but noise, settling read at cycle 200, magnitude at 154 cycles, core runs of 170 cycles, a 20 ns step and 10 halvings in the comparator search, the trim clock gated to the trim and its deck at trtol 7, the model's channel run of 241 cycles; the configurations share the cores without oversubscribing them, and .ci/run prints its CPU and wall minutes.
-     - .ci/run on a clean clone of 8501027, with the model, logic and flow benches in, printed 174.9 CPU minutes and 26.3 wall minutes on 8 cores, within 180 but not within the 150 aimed at (README, CPU time, with each bench's share). Earlier runs printed 267.8 (7f10252), 255.2 and 228.3 minutes. The cut came from the trim deck, which ngspice had run at trtol 1 because it holds a-devices (135.5 to 71.7 minutes for the 40 samples, decisions and codes unchanged on two samples at ss), from the magnitude bench read 154 cycles after the start and the flip, and from the model bench's channel run of 241 cycles read at the model's own instants; each check is in doc/failures.md. The figure moves with the load of this shared machine: the clean-clone run of e9abed6 printed 209.3 CPU minutes and 30.5 wall minutes, with unchanged benches up to 27% slower, so the item is pending again (ci_cpu_time).
+     - .ci/run on a clean clone of 8501027, with the model, logic and flow benches in, printed 174.9 CPU minutes and 26.3 wall minutes on 8 cores, within 180 but not within the 150 aimed at (README, CPU time, with each bench's share). Earlier runs printed 267.8 (7f10252), 255.2 and 228.3 minutes. The cut came from the trim deck, which ngspice had run at trtol 1 because it holds a-devices (135.5 to 71.7 minutes for the 40 samples, decisions and codes unchanged on two samples at ss), from the magnitude bench read 154 cycles after the start and the flip, and from the model bench's channel run of 241 cycles read at the model's own instants; each check is in doc/failures.md. The figure moves with the load of this shared machine: the clean-clone runs of e9abed6 and of 357feb0 (documents only changed) printed 209.3 and 226.8 CPU minutes, with unchanged benches up to 27% slower, so the item is pending again (ci_cpu_time).
    * - R29
      - The trim's reach is centred 6 mV from the offsets it trims, their spread is twice the budget, and the systematic part still builds up through C2 when the trim starts.
      - high

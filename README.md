@@ -109,10 +109,12 @@ runs had not settled after 130 ms.
 CPU minutes (12443 s user, 114 s system), 30.5 wall minutes on 8 cores", with the channel's
 configuration on 7 cores and the core's on one. That is over the 180 CPU minutes that keep a 2-core
 CI machine under its 120-minute stop, and over the 30 wall minutes aimed at, so it stands in
-signoff/pending. The clean clone of 8501027 had printed 174.9 CPU minutes, and most of the rise is
-the load of this shared machine, since benches that did not change took up to 27% longer
-(doc/failures.md). The shares below are the run times of each bench's runs in the CI run of
-e9abed6, one ngspice thread each, so they are close to CPU minutes.
+signoff/pending. A clean clone of 357feb0, which differs from e9abed6 in documents only, printed
+226.8 CPU minutes and 33.2 wall minutes with the same figures. The clean clone of 8501027 had
+printed 174.9 CPU minutes, and most of the rise is the load of this shared machine, since benches
+that did not change took up to 27% longer (doc/failures.md). The shares below are the run times of
+each bench's runs in the CI run of e9abed6, one ngspice thread each, so they are close to CPU
+minutes.
 
 | Bench | Runs | Minutes |
 |---|---|---|

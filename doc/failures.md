@@ -587,7 +587,8 @@ The clean-clone CI run of e9abed6 printed 209.3 CPU minutes and 30.5 wall minute
 26.3 for 8501027, while only amp_loop's open-loop fixture changed. Run side by side at tt, amp_loop
 took 569 s on c460cd1 and 587 s on the newer tree. Benches the change does not touch took up to 27%
 longer in the later CI run (trim 90.9 against 71.7 minutes, magnitude 30.3 against 24.2), so most of
-the rise is the load of this shared machine. Not fixed: 174.9 left only 5 minutes of margin, so the
+the rise is the load of this shared machine. A clean clone of 357feb0, which differs from e9abed6 in
+documents only, then printed 226.8 CPU minutes and 33.2 wall minutes with the same figures. Not fixed: 174.9 left only 5 minutes of margin, so the
 sign-off needs more cut from its longest benches before 180 holds on a busy machine. The item stands
 in signoff/pending as ci_cpu_time.
 
